@@ -1,0 +1,60 @@
+# ---------------------------------------------------------------------------
+# Makefile  Netlists, layouts, tests and sign-off of the cochlea
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+ROOT     := $(CURDIR)
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS    := ota mimpair section
+SIZING   := design/cochlea.tcl
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists layout test signoff clean
+
+all: netlists layout
+
+# ---------------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: $(SIZING) lib/wranel/netlist.tcl lib/wranel/sizing.tcl
+	tclsh lib/wranel/netlist.tcl $(SIZING) build/spice
+
+# ---------------------------------------------------------------------------
+# Layouts
+# ---------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+LAYOUT_SOURCES := $(SIZING) lib/wranel/sizing.tcl layout/build.tcl layout/common.tcl
+
+build/gds/ota.gds: layout/ota.tcl $(LAYOUT_SOURCES)
+build/gds/mimpair.gds: layout/mimpair.tcl $(LAYOUT_SOURCES)
+build/gds/section.gds: layout/section.tcl layout/ota.tcl layout/mimpair.tcl $(LAYOUT_SOURCES)
+
+# Magic leaves its own files in the cell's run folder
+build/gds/%.gds:
+	rm -rf build/magic/$* && mkdir -p build/magic/$* build/gds
+	cd build/magic/$* && CELL=$* ROOT=$(ROOT) $(MAGIC) $(ROOT)/layout/build.tcl > magic.log 2>&1 \
+	    || { tail -n 20 magic.log; exit 1; }
+	test -s $@ || { tail -n 20 build/magic/$*/magic.log; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/cochlea.toml
+
+signoff: all
+	signoff run signoff/cochlea.toml
+
+clean:
+	rm -rf build

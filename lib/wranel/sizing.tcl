@@ -1,0 +1,132 @@
+# ---------------------------------------------------------------------------
+# sizing.tcl  Reads and checks the sizing dictionary
+# ---------------------------------------------------------------------------
+
+namespace eval sizing {
+    # MiM area capacitance and edge growth of the kit's nominal model
+    variable mim_farads_um2 2e-15
+    variable mim_grow_um    0.15
+    variable mim_side_um    {2.0 30.0}
+    variable tail_area_um2  32.0
+    variable devices {
+        ota     {input bump tail load}
+        mimpair {c1 c2}
+    }
+}
+
+# Source FILE in a child interpreter and return its checked dict
+proc sizing::load {path} {
+    if {![file readable $path]} {
+        error "sizing: cannot read $path"
+    }
+    set child [interp create]
+    set failed [catch {
+        $child eval [list source $path]
+        $child eval {set cochlea}
+    } result]
+    interp delete $child
+    if {$failed} {
+        error "sizing: $path: [lindex [split $result \n] 0]"
+    }
+    check $result
+    return $result
+}
+
+proc sizing::number {sizes key} {
+    if {![dict exists $sizes {*}$key]} {
+        error "sizing: [join $key .]: missing"
+    }
+    set value [dict get $sizes {*}$key]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "sizing: [join $key .]: '$value' is not a positive number"
+    }
+    return $value
+}
+
+proc sizing::units {sizes key} {
+    set value [number $sizes $key]
+    if {![string is integer -strict $value]} {
+        error "sizing: [join $key .]: '$value' is not a whole number of units"
+    }
+    return $value
+}
+
+# Every ratio is made of whole units of one width and length
+proc sizing::check {sizes} {
+    variable devices
+    variable mim_side_um
+    variable tail_area_um2
+
+    foreach kind {mos mim} {
+        foreach side {w l} {
+            set unit($kind,$side) [number $sizes [list unit $kind $side]]
+        }
+    }
+    lassign $mim_side_um least most
+    foreach side {w l} {
+        if {$unit(mim,$side) < $least || $unit(mim,$side) > $most} {
+            error "sizing: unit.mim.$side: $unit(mim,$side) um is outside the\
+                kit's $least um to $most um"
+        }
+    }
+
+    dict for {cell names} $devices {
+        foreach name $names {
+            set key [list $cell $name]
+            if {![dict exists $sizes {*}$key model]} {
+                error "sizing: [join $key .].model: missing"
+            }
+            set model [dict get $sizes {*}$key model]
+            switch -- $model {
+                nfet_01v8 - pfet_01v8 { set kind mos }
+                cap_mim_m3_1          { set kind mim }
+                default {
+                    error "sizing: [join $key .].model: '$model' is not a\
+                        device of the cells"
+                }
+            }
+            foreach side {w l} {
+                set value [number $sizes [concat $key $side]]
+                if {$value != $unit($kind,$side)} {
+                    error "sizing: [join $key .].$side: $value um is not the\
+                        unit's $unit($kind,$side) um; make the ratio of\
+                        whole units"
+                }
+            }
+            units $sizes [concat $key units]
+        }
+    }
+
+    # ota
+    set tail [dict get $sizes ota tail]
+    set area [expr {[dict get $tail units] * [dict get $tail w] * [dict get $tail l]}]
+    if {$area < $tail_area_um2} {
+        error "sizing: ota.tail: gate area $area um2 is under $tail_area_um2 um2"
+    }
+    set input [dict get $sizes ota input units]
+    set bump  [dict get $sizes ota bump units]
+    if {$bump != 2 * $input} {
+        error "sizing: ota.bump.units: $bump is not twice the input's $input"
+    }
+
+    # mimpair
+    foreach name {c1 c2} {
+        set key [list mimpair $name]
+        set stated [number $sizes [concat $key farads]]
+        set drawn [mim_farads [dict get $sizes {*}$key]]
+        if {abs($drawn - $stated) > 0.01 * $stated} {
+            error [format "sizing: %s: drawn %.3g F is not the stated %.3g F" \
+                [join $key .] $drawn $stated]
+        }
+    }
+    return $sizes
+}
+
+# Nominal capacitance of a MiM device entry
+proc sizing::mim_farads {device} {
+    variable mim_farads_um2
+    variable mim_grow_um
+    set w [expr {[dict get $device w] + $mim_grow_um}]
+    set l [expr {[dict get $device l] + $mim_grow_um}]
+    return [expr {[dict get $device units] * $mim_farads_um2 * $w * $l}]
+}
