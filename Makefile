@@ -40,7 +40,7 @@ build/gds/section.gds: layout/section.tcl layout/ota.tcl layout/mimpair.tcl $(LA
 
 # Magic leaves its own files in the cell's run folder
 build/gds/%.gds:
-	rm -rf build/magic/$* && mkdir -p build/magic/$* build/gds
+	rm -rf $@ build/magic/$* && mkdir -p build/magic/$* build/gds
 	cd build/magic/$* && CELL=$* ROOT=$(ROOT) $(MAGIC) $(ROOT)/layout/build.tcl > magic.log 2>&1 \
 	    || { tail -n 20 magic.log; exit 1; }
 	test -s $@ || { tail -n 20 build/magic/$*/magic.log; exit 1; }
@@ -49,9 +49,12 @@ build/gds/%.gds:
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
+# Sign-off runs first so the test count is the last line
 test: all
-	tclsh tests/all.tcl
-	signoff run signoff/cochlea.toml
+	@status=0; \
+	signoff run signoff/cochlea.toml || status=1; \
+	tclsh tests/all.tcl || status=1; \
+	exit $$status
 
 signoff: all
 	signoff run signoff/cochlea.toml

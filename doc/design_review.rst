@@ -1,0 +1,222 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Design review findings, fixes and their tests
+.. ---------------------------------------------------------------------------
+
+1 Design review
+===============
+
+The architecture plan was checked against the specification in one round of
+design review that hunted failures in ordinary operation, in limits and
+mismatch, and in budgets. A second round of cases came later from reading the
+plan and the specification, and nothing was simulated for it.
+
+The project has so far built the skeleton, the ota, mimpair and section cells
+(schematic and layout, through DRC, LVS and extraction under the sign-off
+command), the sizing dictionary with its netlister tests, and the planted fault
+mim_spacing. No bench (ac, hd3, supply, dr, mux), no wranel fit, size, predict
+or ideal, no agreement test, guard-ring check or cascade, and no crossing or
+Monte Carlo run exists yet. A row whose test is missing names the open item in
+signoff/pending that keeps it open. For this table the sizing tests were run
+(14 of 14 passed) and the arithmetic of D1 was recomputed from section 3.3 of
+the architecture plan. Nothing else was run.
+
+1.1 First round
+---------------
+
+The findings of the first round are listed below. Section numbers refer to the
+architecture plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - O1
+     - With the fluid-resistor gate bias referred to one terminal, the
+       resistor follows 1 - exp(-V/UT). Tap 8 reached 1% HD3 at 6.5 mV to
+       6.7 mV, which gives 31 dB to 37 dB of dynamic range against 40 dB.
+     - serious
+     - Two followers hold T at the middle of the resistor, so it follows
+       sinh(V/(2 UT)), and alpha falls to 3 (sections 1.4 and 2).
+     - Not built yet: the dr bench on the behavioural cascade (build step 4)
+       and the schematic cascade (step 5), then row dynamic_range_tap8. Open
+       as unbuilt:bench:dr and cochlea:spec:dynamic_range_tap8*.
+   * - O2
+     - Line-end nfet followers at VB of 0.36 V to 0.5 V cannot stay in
+       saturation and carry the 33 nA line current. The current span along
+       the line fell to 5.8:1 instead of 32:1.
+     - serious
+     - The line has no followers. The end diodes drive a line of at least
+       45 MOhm, so the line current is at most 5% of each diode current
+       (section 1.5).
+     - Not built yet: tilt_mv (VB_1 - VB_16) of the ac bench against the
+       wranel design value in the agreement test. Open as unbuilt:bench:ac
+       and unbuilt:check:agreement.
+   * - O3
+     - At the stage 1 current with Sb/Sr = 40, the pfet bias device needs a
+       gate below 0 V.
+     - moderate
+     - wranel sizes Sb for at most 0.25 nA per unit W/L and refuses a sizing
+       whose bias gate comes within 0.1 V of a rail at a crossing
+       (section 1.4, item 4).
+     - Not built yet: a sizing case just past the density limit, which must
+       be refused, and the slow and cold crossing. The sizing dictionary has
+       no density rule today. Open as unbuilt:wranel:size and
+       unbuilt:study:crossings.
+   * - O4
+     - The plan gave 0.23% HD3 for g2 at 28 mV, which its own square law
+       contradicts (0.92% open loop).
+     - moderate
+     - Section 3.4 is rewritten for Q = 1 with Volterra figures for the
+       closed section of 0.28% at 20 mV and 0.59% at 29.2 mV.
+     - Not built yet: the hd3 bench on the section cell, rows hd3_section and
+       hd3_section_29mv. Open as unbuilt:bench:hd3 and
+       cochlea:spec:hd3_section*.
+   * - L1
+     - At Q = 1.4, alpha = 10 and 3.5% current mismatch, 13 of 300 samples
+       had a hump of 1.3 dB to 2.2 dB that broke the peak order.
+     - serious
+     - The baseline Q = 1, alpha = 3 keeps the order over mismatch and over a
+       Q and alpha scan. Every tail and current source has at least 32 um2 of
+       gate area (sections 1.5 and 2).
+     - The sizing dictionary refuses a tail under 32 um2 ("a tail just under
+       32 um2 fails" in tests/sizing.test). Not built yet: peaks_decrease_mc
+       and 300 samples in make mc, open as unbuilt:bench:ac, unbuilt:bench:mc
+       and cochlea:spec:peaks_decrease*.
+   * - L2
+     - A line-end follower of about 2.2 MOhm output resistance against a
+       3.75 MOhm to 5 MOhm line kept only 46% of the tilt. The map moved with
+       the resistor corner and temperature.
+     - serious
+     - As O2. The line is at least 20 times the small-signal resistance of an
+       end diode.
+     - Not built yet: tilt_mv at the three corners and at the crossings. Open
+       as unbuilt:bench:ac and unbuilt:study:crossings.
+   * - L3
+     - A quarter C2 on stage 12 leaves 43.7 dB/oct and 659 deg in the ideal
+       model, so neither the roll-off nor the phase row catches it. It does
+       break the peak order (least step -1.7%).
+     - serious
+     - A c2_quarter_peaks entry is added. c2_quarter_rolloff and
+       c2_quarter_phase stay as expected misses with pending rows that give
+       the measured figure, and the design is not changed (section 7.3).
+     - Not built yet: the three [[fault]] entries on the extracted cascade,
+       open as unbuilt:fault:c2_quarter_peaks, unbuilt:fault:c2_quarter_rolloff
+       and unbuilt:fault:c2_quarter_phase. The misses return as
+       cochlea:faults:c2_quarter_rolloff and cochlea:faults:c2_quarter_phase.
+   * - L4
+     - At ss and -40 C a pfet bias device at 1 nA and W/L = 1/4 needs a gate
+       of -0.02 V.
+     - moderate
+     - As O3.
+     - Not built yet: the slow and cold crossing, open as
+       unbuilt:study:crossings.
+   * - B1
+     - At the first plan's point (Q = 1.4, alpha = 10, C1 = 2 pF) a
+       behavioural transient put 1% HD3 at 4.7 mV rms at the tap, over
+       99 uV rms of noise. That is 33.5 dB.
+     - serious
+     - O1, and C1 = 4 pF with room up to 8 pF in the supply budget. The
+       Volterra study gives 46.2 dB before the transient and noise allowances
+       (section 3.3).
+     - Not built yet: the dr bench, as for O1.
+   * - B2
+     - At 40 nA of line current each 50 nA follower sagged by 37.7 mV. The
+       current span fell from 31.7 to 4.1 and the tap 1 peak moved from
+       19.5 kHz to 7.0 kHz.
+     - serious
+     - As O2.
+     - Not built yet: as for O2.
+   * - B3
+     - The CI steps of the plan summed to 123 CPU-minutes, about 68 minutes
+       on two cores against the 60-minute limit.
+     - serious
+     - A budget of 86 CPU-minutes for the whole CI run, each step measured
+       as it lands, and the whole run timed on two cores from build step 5 on
+       (section 3.5).
+     - Not built yet: the per-step table and the two-core timing at each
+       issue that adds a bench or a fault. Open as unbuilt:study:ci_budget.
+   * - B4
+     - ngspice's default gmin of 1e-12 draws about 1.8 pA from every fluid
+       node and puts A_16 about 40 mV below IN in simulation only. The device
+       leakage is 0.11 pA at tt and 27 C.
+     - moderate
+     - gmin = 1e-15 in the [spice] options (section 6). The sign-off
+       configuration sets rshunt=1e15 gmin=1e-15 now.
+     - Not built yet: a16_offset_mv of the ac bench (A_16 against IN at the
+       operating point). Open as unbuilt:bench:ac.
+   * - F1
+     - A bias-line tap opened in layout leaves the gates of one stage
+       floating, and ngspice stops on a singular matrix. signoff counts the
+       voided run as a crash, which catches no fault.
+     - serious
+     - rshunt = 1e15 in the [spice] options gives every node a DC path with
+       under 1 fA at 0.9 V (section 6). The sign-off configuration sets it
+       now.
+     - Not built yet: bias_tap_open_peaks, which must fail its row with a
+       figure and not with a crash. Open as unbuilt:fault:bias_tap_open_peaks,
+       which also waits for the cascade and the ac bench.
+   * - F2
+     - Sb/Sr = 4 made by widths (W = 4 against W = 1) gave 23.9 MOhm against
+       51.7 MOhm from the formula, because narrow devices conduct more per
+       square. A wranel that sizes by W/L alone would fail the 25% agreement
+       on Req.
+     - serious
+     - Every ratio of the bias network, the fluid resistor and the middle
+       branch of the transconductor is made of unit devices of one width and
+       length (sections 1.3 to 1.5).
+     - The sizing dictionary refuses a ratio made by width ("a ratio made by
+       width fails" in tests/sizing.test, on the ota middle branch). Not built
+       yet: the agreement test on Req at unequal biases, open as
+       unbuilt:check:agreement and unbuilt:cell:cres.
+   * - F3
+     - A trial fit gives kappa = 0.80, so the planted UT-for-UT/kappa patch
+       moves the predicted gm by 1.25, right at the 25% bar. It is caught
+       (+36%) only while the wranel gm model does not err low by 10% or more.
+     - moderate
+     - The wranel gm model is kept within 10% of ngspice at both biases, and
+       the agreement test prints its margin for the clean model and for the
+       patch (section 5).
+     - Not built yet: the agreement test and the ut_for_ut_over_kappa entry,
+       open as unbuilt:check:agreement and unbuilt:fault:ut_for_ut_over_kappa.
+       A miss is listed, not hidden.
+
+1.2 Second round
+----------------
+
+The case of the second round is listed below. The figures in it were
+recomputed from the two transient points of section 3.3, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - D1
+     - The CI form of the dr bench (section 6) accepts a confirmed level from
+       0.7% to 1.4% HD3 as the 1% level. A bank of 38.8 dB whose estimate
+       lands 17% high reads about 1.37% there, prints about 40.2 dB and passes
+       dynamic_range_tap8 and dynamic_range_tap8_mc.
+
+       A power law HD3 = a level^n through 0.82% at 80 mV and 1.54% at 120 mV
+       gives n = ln(1.54/0.82)/ln(1.5) = 1.55, not the 2 that the estimate
+       assumes. From 120 mV the square-law estimate is 120/sqrt(1.54) =
+       96.7 mV, while the fit puts 1% at 80 (1/0.82)^(1/1.55) = 90.9 mV.
+       A level 17% high adds 20 log10(1.17) = 1.36 dB, which takes 38.8 dB to
+       40.2 dB, and reads 1.28% by the fit or 1.37% by a local square law.
+     - serious
+     - A level counts only where its confirming transient reads 1% HD3 or
+       less. Above 1% the level is lowered and the transient run again before
+       dr8_db is computed. Note that this can take a third transient, beyond
+       the two a run in the CI budget of section 3.5.
+     - Not built yet: the dr bench. The rule stands in the description of
+       unbuilt:bench:dr until the bench exists, and the rows stay open as
+       cochlea:spec:dynamic_range_tap8*.

@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# common.tcl  Magic drawing helpers shared by the layout generators
+# ---------------------------------------------------------------------------
+# Every coordinate is in um and is snapped to the 5 nm grid.
+
+namespace eval layout {
+    # One-finger mos of the kit generator, measured from the gate edge
+    variable strip_offset 0.145
+    variable strip_width  0.23
+
+    variable contact      0.17
+    variable via1         0.26
+    variable via1_grow    0.05
+}
+
+# ---------------------------------------------------------------------------
+# Paint
+# ---------------------------------------------------------------------------
+
+proc layout::grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc layout::rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# Rectangle of WIDTH centred on the vertical line at X
+proc layout::vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] \
+        [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Rectangle of WIDTH centred on the horizontal line at Y
+proc layout::hline {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] \
+        [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+# Via1 centred on X Y with its met1 pad wide and its met2 pad tall
+proc layout::via1 {x y} {
+    variable via1
+    variable via1_grow
+    set half [expr {$via1 / 2.0}]
+    set wide [expr {$half + $via1_grow}]
+    rect m1 [expr {$x - $wide}] [expr {$y - $half}] [expr {$x + $wide}] [expr {$y + $half}]
+    rect m2 [expr {$x - $half}] [expr {$y - $wide}] [expr {$x + $half}] [expr {$y + $wide}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Square of SIZE centred on X Y
+proc layout::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Met1 to met4 stacked on X Y, each metal a square of SIZE. Magic draws each
+# via as its cut with the metal surround, so its smallest drawn size is wider
+# than the cut itself.
+proc layout::stack {x y size} {
+    foreach {layer side} [list m1 $size via1 0.26 m2 $size via2 0.28 \
+            m3 $size via3 0.32 m4 $size] {
+        square $layer $x $y $side
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Tap ring
+# ---------------------------------------------------------------------------
+
+# Closed tap ring of WIDTH inside the outline, with li1 all round and met1
+# on the SIDES listed (n s e w). KIND is p (substrate) or n (well).
+proc layout::tap_ring {kind x1 y1 x2 y2 width sides} {
+    variable contact
+    switch -- $kind {
+        p { set diffusion psd; set cut psc }
+        n { set diffusion nsd; set cut nsc }
+        default { error "tap_ring: kind '$kind' is not p or n" }
+    }
+    set middle [expr {$width / 2.0}]
+    set inner(w) [expr {$x1 + $width}]
+    set inner(e) [expr {$x2 - $width}]
+    set inner(s) [expr {$y1 + $width}]
+    set inner(n) [expr {$y2 - $width}]
+    set side(s) [list $x1 $y1 $x2 $inner(s)]
+    set side(n) [list $x1 $inner(n) $x2 $y2]
+    set side(w) [list $x1 $y1 $inner(w) $y2]
+    set side(e) [list $inner(e) $y1 $x2 $y2]
+
+    foreach name {n s e w} {
+        rect $diffusion {*}$side($name)
+        rect li {*}$side($name)
+    }
+
+    # Cuts stop short of the corners to keep the cut spacing across them
+    set end [expr {$width + 2.0 * $contact}]
+    set line(s) [list h [expr {$y1 + $middle}] [expr {$x1 + $end}] [expr {$x2 - $end}]]
+    set line(n) [list h [expr {$y2 - $middle}] [expr {$x1 + $end}] [expr {$x2 - $end}]]
+    set line(w) [list v [expr {$x1 + $middle}] [expr {$y1 + $end}] [expr {$y2 - $end}]]
+    set line(e) [list v [expr {$x2 - $middle}] [expr {$y1 + $end}] [expr {$y2 - $end}]]
+    foreach name {n s e w} {
+        lassign $line($name) direction at from to
+        set layers [list $cut]
+        if {$name in $sides} {
+            rect m1 {*}$side($name)
+            lappend layers mcon
+        }
+        foreach layer $layers {
+            if {$direction eq "h"} {
+                hline $layer $at $from $to $contact
+            } else {
+                vline $layer $at $from $to $contact
+            }
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+# Place the kit's generated device NAME with its origin on X Y and return
+# its bounding box
+proc layout::device {name model x y parameters} {
+    box values 0 0 0 0
+    magic::gencell sky130::$model $name {*}$parameters
+    set definition [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $definition child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+    return [bounds $name]
+}
+
+proc layout::bounds {instance} {
+    select cell $instance
+    set saved [units]
+    units microns
+    set values [box values]
+    units {*}$saved
+    select clear
+    return $values
+}
+
+# Centres of the source/drain strips of a one-finger device of length L
+proc layout::strips {x l} {
+    variable strip_offset
+    set reach [expr {$l / 2.0 + $strip_offset}]
+    return [list [expr {$x - $reach}] [expr {$x + $reach}]]
+}
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+# Each port drawn is kept in ports, by name, as {layer x1 y1 x2 y2}, so that
+# a parent cell can reach the ports of the cell drawn last
+namespace eval layout {
+    variable ports {}
+}
+
+proc layout::port {name index layer x1 y1 x2 y2 {class inout} {use signal}} {
+    variable ports
+    dict set ports $name [list $layer $x1 $y1 $x2 $y2]
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name c $layer
+    magic::port make $index
+    magic::port $name class $class
+    magic::port $name use $use
+}

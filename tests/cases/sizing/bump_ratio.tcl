@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# bump_ratio.tcl  Bump of three units against one
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. .. .. design cochlea.tcl]
+dict set cochlea ota bump units 3

@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# missing_size.tcl  Tail length left out
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. .. .. design cochlea.tcl]
+dict unset cochlea ota tail l

@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# non_numeric.tcl  Width written with a unit suffix
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. .. .. design cochlea.tcl]
+dict set cochlea ota load w 4u

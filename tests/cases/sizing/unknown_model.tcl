@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------
+# unknown_model.tcl  A device of another kit
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. .. .. design cochlea.tcl]
+dict set cochlea ota tail model nokit_nfet

@@ -1,0 +1,91 @@
+# ---------------------------------------------------------------------------
+# sizing.test  Sizing dictionary checks
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib wranel sizing.tcl]
+set cases [file join $root tests cases sizing]
+
+# Refusal of one case, as its message or "accepted"
+proc refusal {name} {
+    if {[catch {sizing::load [file join $::cases $name.tcl]} message]} {
+        return $message
+    }
+    return accepted
+}
+
+# A refusal is one line that names the entry
+customMatch oneline {apply {{pattern message} {
+    expr {[string first \n $message] < 0 && [string match $pattern $message]}
+}}}
+
+# ---------------------------------------------------------------------------
+# Baseline
+# ---------------------------------------------------------------------------
+
+test sizing-baseline {the plan's baseline is accepted} -body {
+    set sizes [sizing::load [file join $root design cochlea.tcl]]
+    list [dict get $sizes ota tail units] [dict get $sizes mimpair c1 units]
+} -result {2 4}
+
+test sizing-c1-value {C1 of the baseline is 4 pF within 0.1%} -body {
+    set sizes [sizing::load [file join $root design cochlea.tcl]]
+    expr {abs([sizing::mim_farads [dict get $sizes mimpair c1]] - 4e-12) < 4e-15}
+} -result 1
+
+test sizing-mim-inside {C1 just under 1% low is accepted} -body {
+    refusal mim_value_inside
+} -result accepted
+
+# ---------------------------------------------------------------------------
+# Refusals
+# ---------------------------------------------------------------------------
+
+test sizing-missing {a missing size fails} -body {
+    refusal missing_size
+} -match oneline -result {sizing: ota.tail.l: missing}
+
+test sizing-non-numeric {a size with a unit suffix fails} -body {
+    refusal non_numeric
+} -match oneline -result {sizing: ota.load.w: '4u' is not a positive number}
+
+test sizing-width-ratio {a ratio made by width fails} -body {
+    refusal width_ratio
+} -match oneline -result {sizing: ota.bump.w: 8.0 um is not the unit's 4.0 um*}
+
+test sizing-fractional {a unit count that is not whole fails} -body {
+    refusal fractional_units
+} -match oneline -result {sizing: ota.tail.units: '2.5' is not a whole number*}
+
+test sizing-tail-area {a tail just under 32 um2 fails} -body {
+    refusal tail_area_low
+} -match oneline -result {sizing: ota.tail: gate area 31.92 um2 is under 32.0 um2}
+
+test sizing-bump-ratio {a middle branch of three units fails} -body {
+    refusal bump_ratio
+} -match oneline -result {sizing: ota.bump.units: 3 is not twice the input's 1}
+
+test sizing-mim-side {a MiM unit just over 30 um fails} -body {
+    refusal mim_side_high
+} -match oneline -result {sizing: unit.mim.w: 30.01 um is outside*}
+
+test sizing-mim-value {C1 just over 1% low fails} -body {
+    refusal mim_value_low
+} -match oneline -result {sizing: mimpair.c1: drawn 3.96e-12 F is not the stated 4e-12 F}
+
+test sizing-unknown-model {a device of an unknown kit fails} -body {
+    refusal unknown_model
+} -match oneline -result {sizing: ota.tail.model: 'nokit_nfet' is not a device*}
+
+test sizing-garbled {a garbled file fails} -body {
+    refusal garbled
+} -match oneline -result {sizing: */garbled.tcl: missing close-brace}
+
+test sizing-absent {a missing file fails} -body {
+    refusal absent
+} -match oneline -result {sizing: cannot read */absent.tcl}
+
+cleanupTests
