@@ -138,8 +138,10 @@ architecture plan.
      - A budget of 86 CPU-minutes for the whole CI run, each step measured
        as it lands, and the whole run timed on two cores from build step 5 on
        (section 3.5).
-     - Not built yet: the per-step table and the two-core timing at each
-       issue that adds a bench or a fault. Open as unbuilt:study:ci_budget.
+     - doc/ci_budget.rst holds the per-step table of what exists now and
+       the whole .ci/run on two cores (15.4 s, run A of that file). Not
+       built yet: the figures of the benches, Monte Carlo runs and spec
+       faults, each added as it lands.
    * - B4
      - ngspice's default gmin of 1e-12 draws about 1.8 pA from every fluid
        node and puts A_16 about 40 mV below IN in simulation only. The device
@@ -215,8 +217,8 @@ recomputed from the two transient points of section 3.3, with no simulation.
      - serious
      - A level counts only where its confirming transient reads 1% HD3 or
        less. Above 1% the level is lowered and the transient run again before
-       dr8_db is computed. Note that this can take a third transient, beyond
-       the two a run in the CI budget of section 3.5.
+       dr8_db is computed. This can take a third transient in a run, where
+       the CI budget of section 3.5 allows two.
      - Not built yet: the dr bench. The rule stands in the description of
        unbuilt:bench:dr until the bench exists, and the rows stay open as
        cochlea:spec:dynamic_range_tap8*.
