@@ -131,7 +131,14 @@ proc layout::device {name model x y parameters} {
     set definition [instance list celldef $name]
     select cell $name
     delete
-    getcell $definition child 0 0 parent [grid $x]um [grid $y]um
+    return [place $definition $name $x $y]
+}
+
+# Place the cell CELL as instance NAME with its origin on X Y and return the
+# instance's bounding box
+proc layout::place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
     identify $name
     return [bounds $name]
 }
@@ -171,4 +178,23 @@ proc layout::port {name index layer x1 y1 x2 y2 {class inout} {use signal}} {
     magic::port make $index
     magic::port $name class $class
     magic::port $name use $use
+}
+
+# Ports of TABLE, {net side class use} each, numbered from INDEX: a LENGTH by
+# WIDTH rectangle on LAYER at the west edge LEFT or the east edge RIGHT,
+# centred on the net's height in the dict HEIGHTS. Returns the next index.
+proc layout::edge_ports {layer left right length width heights table {index 1}} {
+    set half [expr {$width / 2.0}]
+    foreach {net side class use} $table {
+        switch -- $side {
+            west    { set x $left }
+            east    { set x [expr {$right - $length}] }
+            default { error "edge_ports: side '$side' is not west or east" }
+        }
+        set y [dict get $heights $net]
+        port $net $index $layer $x [expr {$y - $half}] \
+            [expr {$x + $length}] [expr {$y + $half}] $class $use
+        incr index
+    }
+    return $index
 }

@@ -184,18 +184,12 @@ proc draw_ota {sizes} {
     layout::tap_ring p $left 0 $right $height $ring {n s e w}
 
     # Ports
-    set half_track [expr {$track / 2.0}]
-    set index 0
-    foreach {net side class use} {
+    set index [layout::edge_ports m2 $left $right $ring $track [array get y] {
         INP west input  signal
         INN east input  signal
         OUT east output signal
         VB  west input  signal
         VDD west inout  power
-    } {
-        set x [expr {$side eq "west" ? $left : $right - $ring}]
-        layout::port $net [incr index] m2 $x [expr {$y($net) - $half_track}] \
-            [expr {$x + $ring}] [expr {$y($net) + $half_track}] $class $use
-    }
-    layout::port VSS [incr index] m1 $left 0 [expr {$left + $ring}] $ring inout ground
+    }]
+    layout::port VSS $index m1 $left 0 [expr {$left + $ring}] $ring inout ground
 }

@@ -41,14 +41,6 @@ proc section::centre_x {port} {
     return [expr {([lindex $port 1] + [lindex $port 3]) / 2.0}]
 }
 
-# Place the cell CELL as instance NAME with its origin on X Y
-proc section::place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [layout::grid $x]um [layout::grid $y]um
-    identify $name
-    return [layout::bounds $name]
-}
-
 proc draw_section {sizes} {
     upvar 0 section::pitch pitch section::track track section::line line \
         section::gap gap section::drop drop
@@ -59,7 +51,7 @@ proc draw_section {sizes} {
     set ota_ports $layout::ports
     set layout::ports {}
     draw_mimpair $sizes
-    set pair_ports $layout::ports
+    set pair $layout::ports
     lassign $mimpair::outline left bottom right top
 
     cellname create section
@@ -68,10 +60,10 @@ proc draw_section {sizes} {
     units microns
 
     # The pair on its own origin
-    section::place mimpair caps 0 0
+    layout::place mimpair caps 0 0
 
     # The two ota centred under the pair, g1 below g2
-    set probe [section::place ota probe 0 0]
+    set probe [layout::place ota probe 0 0]
     select cell probe
     delete
     lassign $probe ox1 oy1 ox2 oy2
@@ -80,11 +72,10 @@ proc draw_section {sizes} {
     set x_ota [layout::grid [expr {($left + $right - $ota_width) / 2.0 - $ox1}]]
     set y_g1  [layout::grid [expr {$bottom + $gap - $oy1}]]
     set y_g2  [layout::grid [expr {$y_g1 + $ota_height + $gap}]]
-    section::place ota g1 $x_ota $y_g1
-    section::place ota g2 $x_ota $y_g2
+    layout::place ota g1 $x_ota $y_g1
+    layout::place ota g2 $x_ota $y_g2
     set g1 [section::ports $ota_ports $x_ota $y_g1]
     set g2 [section::ports $ota_ports $x_ota $y_g2]
-    set pair $pair_ports
 
     # Ota edges: the ports sit on the tap ring, so the ring's outer edge is
     # the outer edge of the west ports and the east ports
@@ -98,7 +89,7 @@ proc draw_section {sizes} {
     set x(VDD)  [expr {$west - 4 * $pitch}]
     set x(B)    [expr {$east + 1 * $pitch}]
     set x(E_e)  [expr {$east + 2 * $pitch}]
-    set ring    [expr {[lindex [dict get $g1 INN] 3] - [lindex [dict get $g1 INN] 1]}]
+    set ring    $ota::ring
     set x(VSS)  [expr {$east - $ring / 2.0}]
     if {$x(VDD) - $line < $left} {
         error "section: the ota is too wide for the wires beside it"
@@ -175,25 +166,13 @@ proc draw_section {sizes} {
     }
 
     # Ports on met2 at the cell's edges
-    set half [expr {$track / 2.0}]
-    set index 1
-    foreach {net side class use} {
-        A   west inout signal
-        B   east inout signal
-        E   east inout signal
-        VB  west input signal
-        VDD west inout power
-        VSS east inout ground
-    } {
-        if {$side eq "west"} {
-            set x1 $cell_left
-            set x2 [expr {$cell_left + 2 * $track}]
-        } else {
-            set x1 [expr {$cell_right - 2 * $track}]
-            set x2 $cell_right
+    layout::edge_ports m2 $cell_left $cell_right [expr {2 * $track}] $track \
+        [array get y] {
+            A   west inout signal
+            B   east inout signal
+            E   east inout signal
+            VB  west input  signal
+            VDD west inout  power
+            VSS east inout  ground
         }
-        layout::port $net $index m2 $x1 [expr {$y($net) - $half}] \
-            $x2 [expr {$y($net) + $half}] $class $use
-        incr index
-    }
 }

@@ -2,11 +2,23 @@
 # all.tcl  Runs every tcltest file and counts the results
 # ---------------------------------------------------------------------------
 
+# tclsh tests/all.tcl ?FOLDER?
+# FOLDER holds the *.test files and misses.txt, tests/ when not given; the
+# tests of this runner give it folders of their own.
+
 package require tcltest 2.5
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
+set root [file dirname [file dirname [file normalize [info script]]]]
 set out  [file join $root build tests]
+if {$argc == 0} {
+    set here [file join $root tests]
+} elseif {$argc == 1} {
+    set here [file normalize [lindex $argv 0]]
+    set out  [file join $out runs [file tail $here]]
+} else {
+    puts "usage: tclsh tests/all.tcl ?FOLDER?"
+    exit 1
+}
 file mkdir $out
 set report [file join $out tcltest.out]
 file delete $report
@@ -17,6 +29,8 @@ file mkdir [file join $out tmp]
 
 tcltest::runAllTests
 
+# The last lines of the report are still in tcltest's buffer
+flush [tcltest::outputChannel]
 set channel [open $report]
 set text [read $channel]
 close $channel
@@ -41,10 +55,15 @@ set passed {}
 foreach {- name} [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED$} $text] {
     lappend passed $name
 }
+
+# A skipped case counts as failed, and only a listed miss may fail
+set bad 0
 set misses {}
 set listing [file join $here misses.txt]
-if {[file exists $listing]} {
-    set channel [open $listing]
+if {[catch {open $listing} channel]} {
+    puts "the list of misses can't be read: $listing"
+    incr bad
+} else {
     foreach line [split [read $channel] \n] {
         set line [string trim $line]
         if {$line ne "" && ![string match #* $line]} {
@@ -53,9 +72,6 @@ if {[file exists $listing]} {
     }
     close $channel
 }
-
-# A skipped case counts as failed, and only a listed miss may fail
-set bad 0
 set failures [expr {[dict get $totals Failed] + [dict get $totals Skipped]}]
 foreach name $failed {
     if {$name ni $misses} {
@@ -73,7 +89,8 @@ if {[dict get $totals Skipped] > 0} {
     puts "skipped: [dict get $totals Skipped]"
     incr bad
 }
-if {[string match "*Test files exiting with errors*" $text]} {
+if {[string match "*Test files exiting with errors*" $text]
+        || [string match "*Test file error:*" $text]} {
     puts "a test file stopped with an error"
     incr bad
 }

@@ -72,9 +72,17 @@ test sizing-mim-side {a MiM unit just over 30 um fails} -body {
     refusal mim_side_high
 } -match oneline -result {sizing: unit.mim.w: 30.01 um is outside*}
 
+test sizing-mim-side-low {a MiM unit just under 2 um fails} -body {
+    refusal mim_side_low
+} -match oneline -result {sizing: unit.mim.w: 1.99 um is outside*}
+
 test sizing-mim-value {C1 just over 1% low fails} -body {
     refusal mim_value_low
 } -match oneline -result {sizing: mimpair.c1: drawn 3.96e-12 F is not the stated 4e-12 F}
+
+test sizing-mim-value-high {C1 just over 1% high fails} -body {
+    refusal mim_value_high
+} -match oneline -result {sizing: mimpair.c1: drawn 4.04e-12 F is not the stated 4e-12 F}
 
 test sizing-unknown-model {a device of an unknown kit fails} -body {
     refusal unknown_model

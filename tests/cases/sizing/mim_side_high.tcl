@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
-# mim_side_high.tcl  MiM unit just over the kit limit
+# mim_side_high.tcl  MiM unit just over the kit's largest side
 # ---------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] .. .. .. design cochlea.tcl]
-foreach name {c1 c2} { dict set cochlea mimpair $name w 30.01 }
-dict set cochlea unit mim w 30.01
+source [file join [file dirname [info script]] mim_unit.tcl]
+mim_unit 30.01
