@@ -13,7 +13,7 @@ that measured it. A step that does not exist yet has no figure.
 1.1 Runs
 --------
 
-The figures come from three runs of commit fff2dc5 on 2026-12-22, on this
+The figures come from three runs of commit 634d110 on 2026-12-22, on this
 machine (8 cores, Debian with every tool installed, so the package check
 installed nothing).
 
@@ -38,7 +38,7 @@ installed nothing).
      - 2 cores (s)
      - Run
    * - Netlists (``make netlists``)
-     - 0.01
+     - 0.02
      - not timed alone
      - B
    * - Layout of ota (``make build/gds/ota.gds``)
@@ -46,48 +46,48 @@ installed nothing).
      - not timed alone
      - B
    * - Layout of mimpair
-     - 0.4
+     - 0.3
      - not timed alone
      - B
    * - Layout of section
      - 0.5
      - not timed alone
      - B
-   * - tcltest, 23 cases (``tclsh tests/all.tcl``)
-     - 0.07
+   * - tcltest, 34 cases (``tclsh tests/all.tcl``)
+     - 0.4
      - not timed alone
      - B
    * - signoff lock
      - 0.1
-     - 0.2
+     - 0.0
      - C, A
    * - signoff drc, three cells, Magic and KLayout decks
      - 5.6
-     - 6.5
+     - 6.0
      - C, A
    * - signoff lvs, three cells
      - 1.0
-     - 2.7
+     - 2.3
      - C, A
    * - signoff pex, three cells
-     - 2.2
-     - 3.9
+     - 2.1
+     - 3.4
      - C, A
    * - signoff faults, mim_spacing (copy, layout, drc)
-     - 7.1
-     - 7.0
+     - 6.9
+     - 6.3
      - C, A
    * - signoff run, whole
-     - 13.2
+     - 13.0
      - not timed alone
      - C
    * - ``.ci/run``, whole
      - not timed
-     - 15.4
+     - 14.3
      - A
 
 signoff runs its checks side by side, so the whole run is shorter than the sum
-of its checks. Run A used 18.2 s of user time and 1.9 s of system time, about
-0.34 CPU-minutes of the 86 in the plan's budget. No bench, wranel step,
+of its checks. Run A used 16.6 s of user time and 1.8 s of system time, about
+0.31 CPU-minutes of the 86 in the plan's budget. No bench, wranel step,
 Monte Carlo sample or spec fault exists yet, and those steps of the plan's
 table have no figure here.

@@ -139,7 +139,7 @@ architecture plan.
        as it lands, and the whole run timed on two cores from build step 5 on
        (section 3.5).
      - doc/ci_budget.rst holds the per-step table of what exists now and
-       the whole .ci/run on two cores (15.4 s, run A of that file). Not
+       the whole .ci/run on two cores (14.3 s, run A of that file). Not
        built yet: the figures of the benches, Monte Carlo runs and spec
        faults, each added as it lands.
    * - B4
