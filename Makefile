@@ -13,7 +13,7 @@ SIZING   := design/cochlea.tcl
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout test signoff clean
+.PHONY: all netlists layout test signoff mc clean
 
 all: netlists layout
 
@@ -58,6 +58,21 @@ test: all
 
 signoff: all
 	signoff run signoff/cochlea.toml
+
+# ---------------------------------------------------------------------------
+# Monte Carlo outside CI
+# ---------------------------------------------------------------------------
+
+# 300 fixed-seed samples of each bench at tt, on the extracted cells
+MC_BENCHES := hd3
+
+mc: all
+	mkdir -p build/mc
+	for bench in $(MC_BENCHES); do \
+	    signoff sim signoff/cochlea.toml $$bench --corner tt --samples 300 \
+	        > build/mc/$$bench.txt 2>&1 || exit 1; \
+	    tail -n 4 build/mc/$$bench.txt; \
+	done
 
 clean:
 	rm -rf build

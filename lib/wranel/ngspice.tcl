@@ -1,0 +1,147 @@
+# ---------------------------------------------------------------------------
+# ngspice.tcl  Batch ngspice runs and their printed figures
+# ---------------------------------------------------------------------------
+
+namespace eval ngspice {
+    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable options  "rshunt=1e15 gmin=1e-15"
+    variable corners  {tt ss ff}
+
+    # One thread a run, and the kit's HSPICE compatibility for sky130
+    variable init {
+        set num_threads=1
+        set ngbehavior=hsa
+        set ng_nomodcheck
+    }
+
+    # Lines that make a run's results worthless
+    variable failures {^\s*(Error|ERROR|Fatal|FATAL)\y|^Warning from checkvalid|simulation\(s\) aborted|Timestep too small|no such command|Unable to open input file|^Undefined parameter}
+}
+
+# Model lines of the kit at one process corner
+proc ngspice::models {corner} {
+    variable pdk_root
+    variable corners
+    if {$corner ni $corners} {
+        error "ngspice: corner '$corner' is not one of $corners"
+    }
+    set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        error "ngspice: no sky130A models at $library"
+    }
+    return ".lib $library $corner"
+}
+
+# Header for a deck of the project's own: models, options, temperature
+proc ngspice::header {corner {temp 27}} {
+    variable options
+    return [join [list [models $corner] ".option $options" ".temp $temp" ".param vdd=1.8"] \n]
+}
+
+# Write TEXT as the deck run.sp of FOLDER, and return its path
+proc ngspice::deck {folder text} {
+    file mkdir $folder
+    set path [file join $folder run.sp]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+# Run the deck file DECK from FOLDER and return what ngspice printed. The
+# deck's relative includes are read from its own folder.
+proc ngspice::run {folder deck} {
+    variable init
+    if {![file readable $deck]} {
+        error "ngspice: no deck $deck"
+    }
+    set deck [file normalize $deck]
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join [lmap line [split [string trim $init] \n] {string trim $line}] \n]
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck 2>@1} text options]
+    cd $here
+    set channel [open [file join $folder run.log] w]
+    puts $channel $text
+    close $channel
+    set code NONE
+    if {$failed} {
+        set code [lindex [dict get $options -errorcode] 0]
+    }
+    if {$failed && $code eq "CHILDSTATUS"} {
+        error "ngspice: exit [lindex [dict get $options -errorcode] 2], see [file join $folder run.log]"
+    } elseif {$failed && $code eq "POSIX"} {
+        error "ngspice: not found on PATH"
+    } elseif {$failed && $code ne "NONE"} {
+        error "ngspice: $text"
+    }
+    return $text
+}
+
+# Lines of TEXT that void a run
+proc ngspice::errors {text} {
+    variable failures
+    return [lsearch -all -inline -regexp [split $text \n] $failures]
+}
+
+# Figures NAME = NUMBER that TEXT prints, as a dict. A run with an error,
+# a figure printed twice or a value that is no number fails.
+proc ngspice::figures {text} {
+    set bad [errors $text]
+    if {[llength $bad] > 0} {
+        error "ngspice: [string trim [lindex $bad 0]]"
+    }
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^([A-Za-z_]\w*) = (\S*)\s*$} $line - name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "ngspice: $name = '$value' is no number"
+        }
+        if {[dict exists $found $name]} {
+            error "ngspice: $name is printed twice"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Figures of one run of DECK in FOLDER
+proc ngspice::measure {folder deck} {
+    return [figures [run $folder $deck]]
+}
+
+# Text of a bench deck at CORNER with the project's SPICE cells included
+# from CELLS (paths). Its title stays first and its relative includes are
+# made whole, so it can run from any folder.
+proc ngspice::bench {path corner cells} {
+    if {![file readable $path]} {
+        error "ngspice: no bench $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set folder [file dirname [file normalize $path]]
+
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^(\s*\.include\s+)"?([^"\s]+)"?\s*$} $line - keyword name]
+                && [file pathtype $name] eq "relative"} {
+            set line "$keyword[file join $folder $name]"
+        }
+        lappend body $line
+    }
+    set includes {}
+    foreach cell $cells {
+        if {![file readable $cell]} {
+            error "ngspice: no cell netlist $cell"
+        }
+        lappend includes ".include [file normalize $cell]"
+    }
+    return [join [list [lindex $lines 0] [header $corner] {*}$includes {*}$body] \n]
+}

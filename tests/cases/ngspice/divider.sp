@@ -1,0 +1,10 @@
+Resistive divider printing one figure
+V1 IN 0 dc 1
+R1 IN OUT 3k
+R2 OUT 0 1k
+.control
+op
+let out = v(out)
+echo out_v = $&out
+.endc
+.end

@@ -1,0 +1,11 @@
+Divider whose control block fails after the figure
+V1 IN 0 dc 1
+R1 IN OUT 3k
+R2 OUT 0 1k
+.control
+op
+let out = v(out)
+echo out_v = $&out
+let other = v(nowhere)
+.endc
+.end
