@@ -13,9 +13,10 @@ that measured it. A step that does not exist yet has no figure.
 1.1 Runs
 --------
 
-The figures come from three runs of commit 634d110 on 2026-12-22, on this
-machine (8 cores, Debian with every tool installed, so the package check
-installed nothing).
+The figures come from runs of commits 634d110 and c428e23 on 2026-12-22, on
+this machine (8 cores, Debian with every tool installed, so the package check
+installed nothing). Runs A to C are of commit 634d110, before any bench
+existed, and runs D to F of commit c428e23, which added the hd3 bench.
 
 - Run A: ``.ci/run`` on a fresh clone of main, with an empty HOME and
   ``taskset -c 0,1`` (2 cores). Wall time from bash ``time``.
@@ -25,6 +26,12 @@ installed nothing).
   the time of each check is its ``seconds`` in
   build/signoff/cochlea/report.json. Run A's report.json gives the 2-core
   times of the same checks.
+- Run D: ``.ci/run`` on a fresh clone of commit c428e23, with an empty HOME
+  and ``taskset -c 0,1``, as run A. Check times from its report.json.
+- Run E: ``tclsh tests/all.tcl`` in the clone of run D, after it, under
+  ``taskset -c 0,1``.
+- Run F: ``make mc`` on another clone of commit c428e23 under
+  ``taskset -c 2-7``, outside CI.
 
 1.2 Steps
 ---------
@@ -85,9 +92,52 @@ installed nothing).
      - not timed
      - 14.3
      - A
+   * - tcltest, 65 cases, with the hd3 second calculation
+     - not timed
+     - 10.1
+     - E
+   * - signoff lock, with the hd3 bench
+     - not timed
+     - 0.1
+     - D
+   * - signoff drc, three cells, with the hd3 bench
+     - not timed
+     - 7.1
+     - D
+   * - signoff lvs, three cells, with the hd3 bench
+     - not timed
+     - 1.2
+     - D
+   * - signoff pex, three cells, with the hd3 bench
+     - not timed
+     - 4.5
+     - D
+   * - signoff spec, hd3 bench at 3 corners and 30 samples
+     - not timed
+     - 128.9
+     - D
+   * - signoff faults, mim_spacing
+     - not timed
+     - 6.8
+     - D
+   * - ``.ci/run``, whole, with the hd3 bench
+     - not timed
+     - 148.7
+     - D
+   * - ``make mc``, hd3 bench, 300 samples (outside CI)
+     - 380
+     - not timed
+     - F
 
 signoff runs its checks side by side, so the whole run is shorter than the sum
 of its checks. Run A used 16.6 s of user time and 1.8 s of system time, about
-0.31 CPU-minutes of the 86 in the plan's budget. No bench, wranel step,
-Monte Carlo sample or spec fault exists yet, and those steps of the plan's
-table have no figure here.
+0.31 CPU-minutes of the 86 in the plan's budget.
+
+Run D used 266 s of user time and 6 s of system time, about 4.5 CPU-minutes.
+The hd3 bench takes most of it. Each of its 33 runs simulates the extracted
+section, whose 665 wiring resistors make a transient about six times slower
+than on the schematic, and run F's 301 runs took 36.6 CPU-minutes, or 7.3 s a
+run. The plan's budget gives 6 CPU-minutes to the hd3, supply and mux benches
+together, of which hd3 now takes about 4. No wranel step, no other bench and
+no spec fault exists yet, and those steps of the plan's table have no figure
+here.

@@ -13,12 +13,14 @@ plan and the specification, and nothing was simulated for it.
 The project has so far built the skeleton, the ota, mimpair and section cells
 (schematic and layout, through DRC, LVS and extraction under the sign-off
 command), the sizing dictionary with its netlister tests, and the planted fault
-mim_spacing. No bench (ac, hd3, supply, dr, mux), no wranel fit, size, predict
-or ideal, no agreement test, guard-ring check or cascade, and no crossing or
-Monte Carlo run exists yet. A row whose test is missing names the open item in
-signoff/pending that keeps it open. For this table the sizing tests were run
-(14 of 14 passed) and the arithmetic of D1 was recomputed from section 3.3 of
-the architecture plan. Nothing else was run.
+mim_spacing. Commit c428e23 added the hd3 bench on the section with its
+Monte Carlo run (make mc), which covers O4. No other bench (ac, supply, dr,
+mux), no wranel fit, size, predict or ideal, no agreement test, guard-ring
+check or cascade, and no crossing exists yet. A row whose test is missing
+names the open item in signoff/pending that keeps it open. For this table the
+sizing tests were run (14 of 14 passed) and the arithmetic of D1 was
+recomputed from section 3.3 of the architecture plan. For O4 the figures are
+those of doc/hd3.rst, from the CI run and make mc of commit c428e23.
 
 1.1 First round
 ---------------
@@ -73,9 +75,11 @@ architecture plan.
      - moderate
      - Section 3.4 is rewritten for Q = 1 with Volterra figures for the
        closed section of 0.28% at 20 mV and 0.59% at 29.2 mV.
-     - Not built yet: the hd3 bench on the section cell, rows hd3_section and
-       hd3_section_29mv. Open as unbuilt:bench:hd3 and
-       cochlea:spec:hd3_section*.
+     - Covered by the hd3 bench (benches/hd3.sp) on the extracted section,
+       rows hd3_section and hd3_section_mc and the stretch row
+       hd3_section_29mv, all met. The worst figures are 0.0189% at 20 mV and
+       0.0329% at 29.2 mV over the three corners, and 0.0296% and 0.0519%
+       over 300 samples of make mc (doc/hd3.rst).
    * - L1
      - At Q = 1.4, alpha = 10 and 3.5% current mismatch, 13 of 300 samples
        had a hump of 1.3 dB to 2.2 dB that broke the peak order.

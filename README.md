@@ -4,14 +4,17 @@ Wranel is a 16-stage passive silicon cochlea filter bank on SKY130 (sky130A) wit
 
 The cells built so far are `ota`, `mimpair` and `section`. Their sizes live in one Tcl dictionary, design/cochlea.tcl, from which lib/wranel/netlist.tcl writes the SPICE schematics and the Magic Tcl generators in layout/ draw the layouts.
 
+The benches are plain ngspice decks in benches/. The hd3 bench (benches/hd3.sp) measures the section's HD3 at its resonance, and the peak, harmonic and worst-case steps that the benches share live in benches/measure.inc. doc/hd3.rst gives its figures.
+
 ## 1 Commands
 
-The two commands below build and test the project from its root.
+The commands below build and test the project from its root. CI runs the first two.
 
 | Command     | Result                                                                  |
 |-------------|-------------------------------------------------------------------------|
 | `make`      | every netlist (build/spice/) and every layout (build/gds/)              |
 | `make test` | `signoff run signoff/cochlea.toml`, then every tcltest case             |
+| `make mc`   | 300 Monte Carlo samples of each bench at tt, outside CI (build/mc/)     |
 
 `make test` ends with the line `N passed, N failed`, and fails when sign-off fails or a case fails that tests/misses.txt does not list. `.ci/run` installs what is missing, calls `make test`, and prints signoff/pending and tests/misses.txt.
 
@@ -26,7 +29,7 @@ The tools below must be on PATH.
 | Tool              | Use                                                |
 |-------------------|----------------------------------------------------|
 | tclsh with tcllib | netlister, sizing checks, tcltest                  |
-| ngspice           | simulation                                         |
+| ngspice           | benches, and the tests' own simulations            |
 | magic             | layout generators, DRC and extraction              |
 | netgen            | LVS                                                |
 | klayout           | DRC with the kit's deck                            |
