@@ -73,29 +73,21 @@ while bias < 2
 end
 
 * Figures at each bias, printed only where they were measured
-let value = peak_hz[0]
-if value > 0
-  echo f0_stage1_hz = $&value
-end
-let value = peak_hz[1]
-if value > 0
-  echo f0_stage16_hz = $&value
-end
-let value = hd3_20mv[0]
-if value >= 0
-  echo hd3_20mv_stage1_pct = $&value
-end
-let value = hd3_20mv[1]
-if value >= 0
-  echo hd3_20mv_stage16_pct = $&value
-end
-let value = hd3_29mv[0]
-if value >= 0
-  echo hd3_29mv_stage1_pct = $&value
-end
-let value = hd3_29mv[1]
-if value >= 0
-  echo hd3_29mv_stage16_pct = $&value
+let bias = 0
+foreach stage stage1 stage16
+  let value = peak_hz[bias]
+  if value > 0
+    echo f0_{$stage}_hz = $&value
+  end
+  let value = hd3_20mv[bias]
+  if value >= 0
+    echo hd3_20mv_{$stage}_pct = $&value
+  end
+  let value = hd3_29mv[bias]
+  if value >= 0
+    echo hd3_29mv_{$stage}_pct = $&value
+  end
+  let bias = bias + 1
 end
 
 * Worst of the two biases

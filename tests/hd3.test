@@ -87,9 +87,9 @@ test hd3-section-bad-g {a transconductance of zero fails} -body {
 # ---------------------------------------------------------------------------
 # Against the bench, schematic section at tt
 # ---------------------------------------------------------------------------
-# Both transconductors are alike and C1 = C2, so Q = 1 and the estimate
-# uses one curve for g1 and g2. It agreed within 7% when it was written;
-# a factor of 2 on either side must fail.
+# Both transconductors are alike and C1 = C2, so Q = 1, one curve serves for
+# g1 and g2, and only the ratios count. It agreed within 7% when it was
+# written; a factor of 2 on either side must fail.
 
 set cells [glob -nocomplain [file join $root build spice *.spice]]
 
@@ -120,21 +120,13 @@ test hd3-against-bench {Volterra estimate within 25% of the bench} -body {
     set agree 1
     foreach stage {stage1 stage16} {
         lassign [curve [file join $runs transfer transfer_$stage.txt]] volts amps
-        set middle 0
-        foreach volt $volts index [lsearch -all $volts *] {
-            if {abs($volt) < abs([lindex $volts $middle])} {
-                set middle $index
-            }
-        }
-        set g [expr {([lindex $amps $middle+1] - [lindex $amps $middle-1])
-            / ([lindex $volts $middle+1] - [lindex $volts $middle-1])}]
         foreach level {20 29} amplitude {0.02 0.0292} {
             set ratio [hd3::curve_ratio $volts $amps $amplitude]
-            set estimate [expr {100 * [hd3::section $g $g 4e-12 4e-12 $ratio $ratio]}]
+            set estimate [expr {100 * [hd3::section 1e-7 1e-7 4e-12 4e-12 $ratio $ratio]}]
             set measured [dict get $bench hd3_${level}mv_${stage}_pct]
             set quotient [expr {$measured / $estimate}]
-            lappend rows [format "%s %smV bench %.5f%% estimate %.5f%% ratio %.3f" \
-                $stage $level $measured $estimate $quotient]
+            lappend rows [format "%s %smV ota %.4f%% bench %.5f%% estimate %.5f%% ratio %.3f" \
+                $stage $level [expr {100 * $ratio}] $measured $estimate $quotient]
             if {$quotient < 0.8 || $quotient > 1.25} {
                 set agree 0
             }

@@ -30,6 +30,10 @@ test ngspice-twice {a figure printed twice fails} -body {
     figures twice
 } -returnCodes error -result {ngspice: out_v is printed twice}
 
+test ngspice-silent {a run that prints no figure fails} -body {
+    figures silent
+} -returnCodes error -result {ngspice: the run printed no figure}
+
 test ngspice-no-deck {a missing deck fails} -body {
     figures absent
 } -returnCodes error -match glob -result {ngspice: no deck *absent.sp}

@@ -39,7 +39,6 @@ proc hd3::curve_ratio {volts amps amplitude} {
 
     set first 0.0
     set third 0.0
-    set index 1
     for {set k 0} {$k < $samples} {incr k} {
         set angle [expr {2 * acos(-1) * $k / $samples}]
         set volt  [expr {$amplitude * cos($angle)}]

@@ -49,7 +49,8 @@ proc ngspice::deck {folder text} {
 }
 
 # Run the deck file DECK from FOLDER and return what ngspice printed. The
-# deck's relative includes are read from its own folder.
+# deck's relative includes are read from its own folder. A run that prints
+# an error line or exits non-zero fails.
 proc ngspice::run {folder deck} {
     variable init
     if {![file readable $deck]} {
@@ -72,10 +73,15 @@ proc ngspice::run {folder deck} {
     if {$failed} {
         set code [lindex [dict get $options -errorcode] 0]
     }
+    if {$code eq "POSIX"} {
+        error "ngspice: not found on PATH"
+    }
+    set bad [errors $text]
+    if {[llength $bad] > 0} {
+        error "ngspice: [string trim [lindex $bad 0]]"
+    }
     if {$failed && $code eq "CHILDSTATUS"} {
         error "ngspice: exit [lindex [dict get $options -errorcode] 2], see [file join $folder run.log]"
-    } elseif {$failed && $code eq "POSIX"} {
-        error "ngspice: not found on PATH"
     } elseif {$failed && $code ne "NONE"} {
         error "ngspice: $text"
     }
@@ -88,13 +94,9 @@ proc ngspice::errors {text} {
     return [lsearch -all -inline -regexp [split $text \n] $failures]
 }
 
-# Figures NAME = NUMBER that TEXT prints, as a dict. A run with an error,
-# a figure printed twice or a value that is no number fails.
+# Figures NAME = NUMBER that TEXT prints, as a dict. No figure at all, a
+# figure printed twice or a value that is no number fails.
 proc ngspice::figures {text} {
-    set bad [errors $text]
-    if {[llength $bad] > 0} {
-        error "ngspice: [string trim [lindex $bad 0]]"
-    }
     set found {}
     foreach line [split $text \n] {
         if {![regexp {^([A-Za-z_]\w*) = (\S*)\s*$} $line - name value]} {
@@ -107,6 +109,9 @@ proc ngspice::figures {text} {
             error "ngspice: $name is printed twice"
         }
         dict set found $name $value
+    }
+    if {[dict size $found] == 0} {
+        error "ngspice: the run printed no figure"
     }
     return $found
 }
