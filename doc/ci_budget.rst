@@ -16,7 +16,8 @@ that measured it. A step that does not exist yet has no figure.
 The figures come from runs of commits 634d110 and c428e23 on 2026-12-22, on
 this machine (8 cores, Debian with every tool installed, so the package check
 installed nothing). Runs A to C are of commit 634d110, before any bench
-existed, and runs D to F of commit c428e23, which added the hd3 bench.
+existed, runs D to F of commit c428e23, which added the hd3 bench, and run G
+of commit ff09bff.
 
 - Run A: ``.ci/run`` on a fresh clone of main, with an empty HOME and
   ``taskset -c 0,1`` (2 cores). Wall time from bash ``time``.
@@ -32,6 +33,7 @@ existed, and runs D to F of commit c428e23, which added the hd3 bench.
   ``taskset -c 0,1``.
 - Run F: ``make mc`` on another clone of commit c428e23 under
   ``taskset -c 2-7``, outside CI.
+- Run G: ``.ci/run`` on a fresh clone of commit ff09bff, as run D.
 
 1.2 Steps
 ---------
@@ -124,6 +126,14 @@ existed, and runs D to F of commit c428e23, which added the hd3 bench.
      - not timed
      - 148.7
      - D
+   * - signoff spec, hd3 bench at 3 corners and 30 samples
+     - not timed
+     - 139.0
+     - G
+   * - ``.ci/run``, whole, with the hd3 bench
+     - not timed
+     - 159.0
+     - G
    * - ``make mc``, hd3 bench, 300 samples (outside CI)
      - 380
      - not timed

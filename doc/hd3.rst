@@ -8,8 +8,8 @@
 The third harmonic of the section is taken on its velocity V(A) - V(B), the
 tap signal, for a sine on A at the section's own resonance. The rows
 hd3_section and hd3_section_mc hold it to 1% at 20 mV peak, and the stretch
-row hd3_section_29mv to 1% at 29.2 mV. Every figure below is from commit
-c428e23 unless another run is named.
+row hd3_section_29mv to 1% at 29.2 mV. Every figure below names the run that
+made it, from the runs of doc/ci_budget.rst.
 
 1.1 Bench
 ---------
@@ -94,11 +94,13 @@ corner.
 
 The same run drew the 30 fixed-seed samples of hd3_section_mc at tt. Its
 worst hd3_20mv_pct is 0.0243% (sample 21) and its least 0.0064% (sample 30).
-The worst hd3_29mv_pct of those samples is 0.0425%, also at sample 21.
+The worst hd3_29mv_pct of those samples, read from their run logs, is 0.0425%,
+also at sample 21.
 
-``make mc`` on a clone of commit c428e23 ran 300 samples at tt in 6 minutes
-20 seconds on 6 cores (36.6 CPU-minutes). Its worst hd3_20mv_pct is 0.0296%
-and its worst hd3_29mv_pct 0.0519%, both at sample 92, and the least
+``make mc`` on a clone of commit c428e23 (run F) ran 300 samples at tt in 6
+minutes 20 seconds on 6 cores (36.6 CPU-minutes). Its worst hd3_20mv_pct is
+0.0296% and its worst hd3_29mv_pct, read from the run logs of its samples,
+0.0519%, both at sample 92, and the least
 hd3_20mv_pct is 0.0064% (sample 30). Section 3.4 of the architecture plan
 expects a mismatched bump ratio to bring back the cubic term. Over these 300
 samples it raised hd3_20mv_pct by at most 1.6 times the nominal figure, and
@@ -116,7 +118,8 @@ The two third-harmonic currents are then solved in the linear section at
 2/sqrt(73) = 0.234 of the transconductor's ratio. The test fails when the two
 differ by more than 25% either way.
 
-The table below gives the figures of that test in run D.
+The table below gives the figures that the test printed in run G (commit
+ff09bff). Run D gave the same bench and estimate figures.
 
 .. list-table::
    :header-rows: 1
@@ -148,10 +151,10 @@ The table below gives the figures of that test in run D.
      - 0.02329
      - 1.060
 
-A run of the same transfer deck before commit c428e23 gave the
-transconductor's own ratio at 20 mV as 0.083% at 36 nA and 0.067% at 3.2 nA.
-Section 3.4 of the plan bounds the section with a transconductor at 1% HD3 for
-29.2 mV, which is 0.47% at 20 mV and about six times as much.
+In the same run the transconductor's own ratio at 20 mV was 0.0828% at 36 nA
+and 0.0669% at 3.2 nA. Section 3.4 of the plan bounds the section with a
+transconductor at 1% HD3 for 29.2 mV, which is 0.47% at 20 mV and about six
+times as much.
 
 1.5 Accuracy of the measurement
 -------------------------------
@@ -160,8 +163,8 @@ tests/measure.test runs the measurement include on ideal decks with known
 answers. In the runs of those tests before commit c428e23, a polynomial
 element y = x + a x^3 at 20 mV read 0.99010% against 0.98999% and 1.01014%
 against 1.01004%, and the band-pass peak read 1000 Hz against 999.9999 Hz.
-The bench was also run by hand on the schematic section at tt with its
-settling, window and samples changed. Going from 6 periods to settle, 2 to
+The bench was also run outside CI on the schematic section at tt, in copies
+of the deck with its settling, window and samples changed. Going from 6 periods to settle, 2 to
 measure and 400 samples a period to 12, 4 and 1000 moved every HD3 figure by
 0.2% of itself or less. A reltol of 1e-5 in place of ngspice's 1e-3 moved
 them by 0.03% or less.
