@@ -13,7 +13,7 @@ SIZING   := design/cochlea.tcl
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout test signoff mc clean
+.PHONY: all netlists layout test signoff mc fit clean
 
 all: netlists layout
 
@@ -58,6 +58,20 @@ test: all
 
 signoff: all
 	signoff run signoff/cochlea.toml
+
+# ---------------------------------------------------------------------------
+# Device fits
+# ---------------------------------------------------------------------------
+
+# Rewrites the committed fits in tests/cases/fit, which CI regenerates and
+# compares
+FITS := $(foreach device,nfet_01v8 pfet_01v8,$(foreach corner,tt ss ff,$(device)_$(corner)))
+
+fit: $(FITS:%=fit-%)
+
+fit-%:
+	bin/wranel fit --device $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) \
+	    --corner $(lastword $(subst _, ,$*))
 
 # ---------------------------------------------------------------------------
 # Monte Carlo outside CI

@@ -48,17 +48,31 @@ test ngspice-no-tool {ngspice missing from PATH fails} -setup {
 } -returnCodes error -result {ngspice: not found on PATH}
 
 test ngspice-corner {a corner the kit lacks fails} -body {
-    ngspice::header nokit
-} -returnCodes error -result {ngspice: corner 'nokit' is not one of tt ss ff}
+    ngspice::header xx
+} -returnCodes error -result "ngspice: the $ngspice::pdk library has no corner 'xx'"
 
-test ngspice-no-models {a kit root without sky130A fails} -setup {
+test ngspice-kit-corner {a corner of the kit's library other than tt, ss and ff is taken} -body {
+    lindex [ngspice::models sf] end
+} -result sf
+
+test ngspice-nokit {a kit that is not installed fails} -setup {
+    set saved $ngspice::pdk
+    set ngspice::pdk nokit
+} -body {
+    ngspice::header tt
+} -cleanup {
+    set ngspice::pdk $saved
+} -returnCodes error -result "ngspice: no kit 'nokit' under $ngspice::pdk_root"
+
+test ngspice-no-models {a kit folder without the combined library fails} -setup {
     set saved $ngspice::pdk_root
-    set ngspice::pdk_root [makeDirectory nokit]
+    set ngspice::pdk_root [makeDirectory kits]
+    file mkdir [file join $ngspice::pdk_root $ngspice::pdk]
 } -body {
     ngspice::header tt
 } -cleanup {
     set ngspice::pdk_root $saved
-} -returnCodes error -match glob -result {ngspice: no sky130A models at *}
+} -returnCodes error -match glob -result {ngspice: no sky130 models at *kits*}
 
 test ngspice-bench-includes {a bench's relative include is made whole} -body {
     set text [ngspice::bench [file join $root benches hd3.sp] tt {}]

@@ -4,8 +4,8 @@
 
 namespace eval ngspice {
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable pdk      [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     variable options  "rshunt=1e15 gmin=1e-15"
-    variable corners  {tt ss ff}
 
     # One thread a run, and the kit's HSPICE compatibility for sky130
     variable init {
@@ -18,16 +18,23 @@ namespace eval ngspice {
     variable failures {^\s*(Error|ERROR|Fatal|FATAL)\y|^Warning from checkvalid|simulation\(s\) aborted|Timestep too small|no such command|Unable to open input file|^Undefined parameter}
 }
 
-# Model lines of the kit at one process corner
+# Model lines of the kit at one process corner, which must be a section of
+# the kit's combined library
 proc ngspice::models {corner} {
     variable pdk_root
-    variable corners
-    if {$corner ni $corners} {
-        error "ngspice: corner '$corner' is not one of $corners"
+    variable pdk
+    if {![file isdirectory [file join $pdk_root $pdk]]} {
+        error "ngspice: no kit '$pdk' under $pdk_root"
     }
-    set library [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+    set library [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
     if {![file readable $library]} {
-        error "ngspice: no sky130A models at $library"
+        error "ngspice: no sky130 models at $library"
+    }
+    set channel [open $library]
+    set sections [regexp -all -inline -line -nocase {^\.lib\s+(\S+)\s*$} [read $channel]]
+    close $channel
+    if {$corner ni [lmap {- name} $sections {set name}]} {
+        error "ngspice: the $pdk library has no corner '$corner'"
     }
     return ".lib $library $corner"
 }
