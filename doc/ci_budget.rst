@@ -16,8 +16,8 @@ that measured it. A step that does not exist yet has no figure.
 The figures come from runs of commits 634d110 and c428e23 on 2026-12-22, on
 this machine (8 cores, Debian with every tool installed, so the package check
 installed nothing). Runs A to C are of commit 634d110, before any bench
-existed, runs D to F of commit c428e23, which added the hd3 bench, and run G
-of commit ff09bff.
+existed, runs D to F of commit c428e23, which added the hd3 bench, run G
+of commit ff09bff, and runs H to J of commit f9304d1, which added wranel fit.
 
 - Run A: ``.ci/run`` on a fresh clone of main, with an empty HOME and
   ``taskset -c 0,1`` (2 cores). Wall time from bash ``time``.
@@ -34,6 +34,12 @@ of commit ff09bff.
 - Run F: ``make mc`` on another clone of commit c428e23 under
   ``taskset -c 2-7``, outside CI.
 - Run G: ``.ci/run`` on a fresh clone of commit ff09bff, as run D.
+- Run H: ``.ci/run`` on a fresh clone of commit f9304d1, as run D.
+- Run I: ``tclsh tests/all.tcl`` in the clone of run H, after it, under
+  ``taskset -c 0,1``.
+- Run J: ``make -j2 fit`` in the clone of run H under ``taskset -c 0,1``,
+  then ``make -j6 fit`` under ``taskset -c 2-7``. Both times the six
+  rewritten fits equal the committed ones (``git status`` clean).
 
 1.2 Steps
 ---------
@@ -134,6 +140,22 @@ of commit ff09bff.
      - not timed
      - 159.0
      - G
+   * - signoff spec, hd3 bench at 3 corners and 30 samples
+     - not timed
+     - 135
+     - H
+   * - tcltest, 116 cases, with eight fits (six regenerated, two at 85 C)
+     - not timed
+     - 85.3
+     - I
+   * - ``make fit``, six fits, outside CI
+     - 10.7
+     - 25.8
+     - J
+   * - ``.ci/run``, whole, with wranel fit
+     - not timed
+     - 226.9
+     - H
    * - ``make mc``, hd3 bench, 300 samples (outside CI)
      - 380
      - not timed
@@ -151,3 +173,10 @@ run. The plan's budget gives 6 CPU-minutes to the hd3, supply and mux benches
 together, of which hd3 now takes about 4. No wranel step, no other bench and
 no spec fault exists yet, and those steps of the plan's table have no figure
 here.
+
+Run H used 349 s of user time and 9 s of system time, about 6.0 CPU-minutes.
+The fit adds about 80 s of one core to the tcltest step. Each fit is two
+ngspice runs (the sweep and the gm/ID point), and most of a run is the
+loading of the kit's combined library, so the six fits of run J took 48 s of
+user time, or 8 s a fit. The tcltest step runs its fits one after another on
+one core, so it does not shorten on more cores.

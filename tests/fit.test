@@ -388,4 +388,26 @@ foreach device $fit::devices {
     } -result 1
 }
 
+# ---------------------------------------------------------------------------
+# The fits at the cells' currents
+# ---------------------------------------------------------------------------
+
+# kappa/UT of a committed tt fit against ngspice's gm/ID at one bias near
+# 1 nA to 2 nA, above the pfet's window
+foreach {device vg vs} {
+    nfet_01v8 0.60 0.20
+    pfet_01v8 1.00 0.20
+} {
+    test fit-nanoamp-$device "the $device fit's kappa/UT holds within 10% at about a nanoampere" -body {
+        set fit [fit::load [file join $committed ${device}_tt.tcl]]
+        set folder [file join $runs nanoamp_$device]
+        set figures [ngspice::measure $folder [ngspice::deck $folder \
+            [fit::point_deck $device tt 27 4.0 4.0 $vg $vs]]]
+        set gm_over_id [expr {[dict get $figures gm_s] / [dict get $figures id_a]}]
+        puts [format "fit %s tt at %.3g A: gm/ID %.4g /V, kappa/UT %.4g /V" $device \
+            [dict get $figures id_a] $gm_over_id [expr {[dict get $fit kappa] / [dict get $fit ut]}]]
+        expr {abs([fit::check_slope $fit $gm_over_id]) <= $fit::slope_bound}
+    } -result 1
+}
+
 cleanupTests

@@ -456,8 +456,8 @@ proc fit::run {device corner temp unit folder out} {
     set figures [ngspice::measure $point [ngspice::deck $point \
         [point_deck $device $corner $temp $w $l $vg $vs]]]
     foreach name {gm_s id_a} {
-        if {![dict exists $figures $name]} {
-            error "fit: the gm/ID run printed no $name"
+        if {![dict exists $figures $name] || ![positive [dict get $figures $name]]} {
+            error "fit: the gm/ID run printed no positive $name"
         }
     }
     set gm_over_id [expr {[dict get $figures gm_s] / [dict get $figures id_a]}]

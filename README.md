@@ -4,6 +4,8 @@ Wranel is a 16-stage passive silicon cochlea filter bank on SKY130 (sky130A) wit
 
 The cells built so far are `ota`, `mimpair` and `section`. Their sizes live in one Tcl dictionary, design/cochlea.tcl, from which lib/wranel/netlist.tcl writes the SPICE schematics and the Magic Tcl generators in layout/ draw the layouts.
 
+wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its first command, `bin/wranel fit`, takes kappa, I0 and UT of a unit device at one corner from one ngspice sweep and writes them to tests/cases/fit/DEVICE_CORNER.tcl. doc/fit.rst gives the six committed fits and their checks.
+
 The benches are plain ngspice decks in benches/. The hd3 bench (benches/hd3.sp) measures the section's HD3 at its resonance, and the peak, harmonic and worst-case steps that the benches share live in benches/measure.inc. doc/hd3.rst gives its figures.
 
 ## 1 Commands
@@ -15,6 +17,7 @@ The commands below build and test the project from its root. CI runs the first t
 | `make`      | every netlist (build/spice/) and every layout (build/gds/)              |
 | `make test` | `signoff run signoff/cochlea.toml`, then every tcltest case             |
 | `make mc`   | 300 Monte Carlo samples of each bench at tt, outside CI (build/mc/)     |
+| `make fit`  | the six device fits in tests/cases/fit, from `bin/wranel fit`           |
 
 `make test` ends with the line `N passed, N failed`, and fails when sign-off fails or a case fails that tests/misses.txt does not list. `.ci/run` installs what is missing, calls `make test`, and prints signoff/pending and tests/misses.txt.
 
@@ -28,7 +31,7 @@ The tools below must be on PATH.
 
 | Tool              | Use                                                |
 |-------------------|----------------------------------------------------|
-| tclsh with tcllib | netlister, sizing checks, tcltest                  |
+| tclsh with tcllib | wranel, netlister, sizing checks, tcltest          |
 | ngspice           | benches, and the tests' own simulations            |
 | magic             | layout generators, DRC and extraction              |
 | netgen            | LVS                                                |
