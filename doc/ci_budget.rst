@@ -17,7 +17,8 @@ The figures come from runs of commits 634d110 and c428e23 on 2026-12-22, on
 this machine (8 cores, Debian with every tool installed, so the package check
 installed nothing). Runs A to C are of commit 634d110, before any bench
 existed, runs D to F of commit c428e23, which added the hd3 bench, run G
-of commit ff09bff, and runs H to J of commit f9304d1, which added wranel fit.
+of commit ff09bff, runs H to J of commit f9304d1, which added wranel fit, and
+run K of commit 569b826, which added the fits' nanoampere cases.
 
 - Run A: ``.ci/run`` on a fresh clone of main, with an empty HOME and
   ``taskset -c 0,1`` (2 cores). Wall time from bash ``time``.
@@ -40,6 +41,7 @@ of commit ff09bff, and runs H to J of commit f9304d1, which added wranel fit.
 - Run J: ``make -j2 fit`` in the clone of run H under ``taskset -c 0,1``,
   then ``make -j6 fit`` under ``taskset -c 2-7``. Both times the six
   rewritten fits equal the committed ones (``git status`` clean).
+- Run K: ``.ci/run`` on a fresh clone of commit 569b826, as run D.
 
 1.2 Steps
 ---------
@@ -156,6 +158,10 @@ of commit ff09bff, and runs H to J of commit f9304d1, which added wranel fit.
      - not timed
      - 226.9
      - H
+   * - ``.ci/run``, whole, with the nanoampere cases
+     - not timed
+     - 252.5
+     - K
    * - ``make mc``, hd3 bench, 300 samples (outside CI)
      - 380
      - not timed
@@ -178,5 +184,6 @@ Run H used 349 s of user time and 9 s of system time, about 6.0 CPU-minutes.
 The fit adds about 80 s of one core to the tcltest step. Each fit is two
 ngspice runs (the sweep and the gm/ID point), and most of a run is the
 loading of the kit's combined library, so the six fits of run J took 48 s of
-user time, or 8 s a fit. The tcltest step runs its fits one after another on
+user time, or 8 s a fit. Run K, with two more ngspice runs in tcltest, took
+381 s of user time and 10 s of system time, about 6.5 CPU-minutes. The tcltest step runs its fits one after another on
 one core, so it does not shorten on more cores.

@@ -242,6 +242,7 @@ foreach {key value message} {
     i0    0.989e-13 {fit: i0 9.89e-14 is -1.10% from the committed 1e-13, past 1%}
     ut    0.029319 {fit: ut 0.029319 is +1.10% from the committed 0.029, past 1%}
     corner ss      {fit: corner is 'ss', the committed fit has 'tt'}
+    kit   nokit    {fit: kit is 'nokit', the committed fit has 'sky130A'}
 } {
     test fit-compare-$key "a regenerated $key past the tolerance fails" -body {
         fit::compare $reference [dict replace $reference $key $value]
@@ -300,6 +301,10 @@ test fit-temp {a temperature that is no number is refused} -body {
 test fit-usage {a missing device is refused with the usage line} -body {
     refused $out --corner tt
 } -result {1 1 0 0 {wranel: usage: wranel fit --device nfet_01v8|pfet_01v8 --corner CORNER ?--temp C? ?--pdk KIT? ?--out FILE? ?--run FOLDER?}}
+
+test fit-unknown-command {an unknown command of wranel is refused} -body {
+    wranel sizes
+} -result {1 {} {wranel: unknown command 'sizes', expected one of: fit}}
 
 test fit-no-ngspice {ngspice missing from PATH is refused} -setup {
     set saved $env(PATH)

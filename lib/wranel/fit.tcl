@@ -362,7 +362,7 @@ proc fit::check_rising {one other} {
 # tolerance
 proc fit::compare {committed regenerated} {
     variable tolerance
-    foreach key {device corner temp w l} {
+    foreach key {device corner temp kit w l} {
         if {[dict get $committed $key] ne [dict get $regenerated $key]} {
             error "fit: $key is '[dict get $regenerated $key]', the committed fit has\
                 '[dict get $committed $key]'"
