@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wranel fit.tcl]
-set wranel    [file join $root bin wranel]
+set program   [file join $root bin wranel]
 set committed [file join $root tests cases fit]
 set stand_in  [file join $root tests cases fit_ngspice]
 set runs      [makeDirectory fit]
@@ -16,7 +16,7 @@ set runs      [makeDirectory fit]
 proc wranel {args} {
     set output [file join $::runs wranel.out]
     set errors [file join $::runs wranel.err]
-    set code [catch {exec [info nameofexecutable] $::wranel {*}$args > $output 2> $errors}]
+    set code [catch {exec [info nameofexecutable] $::program {*}$args > $output 2> $errors}]
     set text {}
     foreach path [list $output $errors] {
         set channel [open $path]
@@ -150,6 +150,14 @@ test fit-sweep-garbled {a row that is not four numbers fails} -body {
     fit::read_sweep [garbled [file join $runs garbled.txt]] nfet_01v8
 } -returnCodes error -match glob -result {fit: *garbled.txt: line 1361 is not four numbers}
 
+test fit-sweep-nan {a current of NaN fails} -body {
+    set path [synthetic [file join $runs nan.txt] nfet_01v8 0.7 0.030 1e-14]
+    set channel [open $path a]
+    puts $channel " 1.0e+00 1.0e+00 4.0e-01 nan"
+    close $channel
+    fit::read_sweep $path nfet_01v8
+} -returnCodes error -match glob -result {fit: *nan.txt: line 1361 is not four numbers}
+
 test fit-sweep-short {a sweep that stops short of the grid fails} -body {
     set path [synthetic [file join $runs short.txt] nfet_01v8 0.7 0.030 1e-14]
     set channel [open $path]
@@ -251,7 +259,7 @@ foreach {key value message} {
 
 test fit-load-missing {a missing fit file fails} -body {
     fit::load [file join $runs none.tcl]
-} -returnCodes error -match glob -result {fit: cannot read the fit *none.tcl}
+} -returnCodes error -result "fit: cannot read [file join $runs none.tcl]"
 
 test fit-load-garbled {a fit file that is no Tcl fails} -body {
     set path [file join $runs garbled.tcl]
@@ -280,26 +288,26 @@ test fit-load-number {a fit file whose kappa is no number fails} -body {
 # Refusals of the command
 # ---------------------------------------------------------------------------
 
-set out [file join $runs refused.tcl]
+set refused_fit [file join $runs refused.tcl]
 
 test fit-unknown-device {an unknown device is refused} -body {
-    refused $out --device nfet_3v3 --corner tt
+    refused $refused_fit --device nfet_3v3 --corner tt
 } -result {1 1 0 0 {wranel: fit: unknown device 'nfet_3v3', expected nfet_01v8 or pfet_01v8}}
 
 test fit-nokit {the made-up kit nokit is refused} -body {
-    refused $out --device nfet_01v8 --corner tt --pdk nokit
+    refused $refused_fit --device nfet_01v8 --corner tt --pdk nokit
 } -result [list 1 1 0 0 "wranel: ngspice: no kit 'nokit' under $ngspice::pdk_root"]
 
 test fit-corner {a corner that the kit lacks is refused} -body {
-    refused $out --device nfet_01v8 --corner xx
+    refused $refused_fit --device nfet_01v8 --corner xx
 } -result [list 1 1 0 0 "wranel: ngspice: the $ngspice::pdk library has no corner 'xx'"]
 
 test fit-temp {a temperature that is no number is refused} -body {
-    refused $out --device nfet_01v8 --corner tt --temp warm
+    refused $refused_fit --device nfet_01v8 --corner tt --temp warm
 } -result {1 1 0 0 {wranel: fit: temperature 'warm' is no number}}
 
 test fit-usage {a missing device is refused with the usage line} -body {
-    refused $out --corner tt
+    refused $refused_fit --corner tt
 } -result {1 1 0 0 {wranel: usage: wranel fit --device nfet_01v8|pfet_01v8 --corner CORNER ?--temp C? ?--pdk KIT? ?--out FILE? ?--run FOLDER?}}
 
 test fit-unknown-command {an unknown command of wranel is refused} -body {
@@ -310,7 +318,7 @@ test fit-no-ngspice {ngspice missing from PATH is refused} -setup {
     set saved $env(PATH)
     set env(PATH) [makeDirectory empty_path]
 } -body {
-    refused $out --device nfet_01v8 --corner tt
+    refused $refused_fit --device nfet_01v8 --corner tt
 } -cleanup {
     set env(PATH) $saved
 } -result {1 1 0 0 {wranel: ngspice: not found on PATH}}
@@ -340,7 +348,7 @@ foreach {name what sweep message} {
             }
         }
     } -body {
-        lassign [refused $out --device nfet_01v8 --corner tt] code lines file partial errors
+        lassign [refused $refused_fit --device nfet_01v8 --corner tt] code lines file partial errors
         list $code $lines $file $partial [string match $message $errors] $errors
     } -cleanup {
         set env(PATH) $saved
@@ -356,8 +364,8 @@ foreach device $fit::devices {
     foreach corner {tt ss ff} {
         test fit-regenerate-$device-$corner "the $device fit at $corner matches the committed one" -body {
             set name ${device}_$corner
-            set out [file join $runs $name.tcl]
-            lassign [wranel fit --device $device --corner $corner --out $out \
+            set fit_file [file join $runs $name.tcl]
+            lassign [wranel fit --device $device --corner $corner --out $fit_file \
                 --run [file join $runs run_$name]] code output errors
             if {$code} {
                 return $errors
@@ -366,7 +374,7 @@ foreach device $fit::devices {
             set channel [open $path]
             gets $channel first
             close $channel
-            set fit [fit::load $out]
+            set fit [fit::load $fit_file]
             puts [format "fit %s %s: kappa %.4f, I0 %.4g A, UT %.3f mV, gm/ID check %s%%" \
                 $device $corner [dict get $fit kappa] [dict get $fit i0] \
                 [expr {1e3 * [dict get $fit ut]}] [dict get $fit check slope_error_pct]]
@@ -379,16 +387,16 @@ foreach device $fit::devices {
 foreach device $fit::devices {
     test fit-85c-$device "the $device fit at 85 C has a larger UT than at 27 C" -body {
         set name ${device}_tt_85c
-        set out [file join $runs $name.tcl]
-        lassign [wranel fit --device $device --corner tt --temp 85 --out $out \
+        set fit_file [file join $runs $name.tcl]
+        lassign [wranel fit --device $device --corner tt --temp 85 --out $fit_file \
             --run [file join $runs run_$name]] code output errors
         if {$code} {
             return $errors
         }
         set rise [fit::check_rising [fit::load [file join $committed ${device}_tt.tcl]] \
-            [fit::load $out]]
+            [fit::load $fit_file]]
         puts [format "fit %s tt 85 C: UT %.3f mV, %.2f mV above 27 C" $device \
-            [expr {1e3 * [dict get [fit::load $out] ut]}] [expr {1e3 * $rise}]]
+            [expr {1e3 * [dict get [fit::load $fit_file] ut]}] [expr {1e3 * $rise}]]
         expr {$rise > 0}
     } -result 1
 }

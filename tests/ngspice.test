@@ -26,6 +26,10 @@ test ngspice-garbled {a figure that is no number fails} -body {
     figures garbled
 } -returnCodes error -result {ngspice: out_v = '0.25V' is no number}
 
+test ngspice-nan {a figure of NaN fails} -body {
+    figures nan
+} -returnCodes error -result {ngspice: out_v = 'nan' is no number}
+
 test ngspice-twice {a figure printed twice fails} -body {
     figures twice
 } -returnCodes error -result {ngspice: out_v is printed twice}

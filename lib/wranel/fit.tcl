@@ -35,35 +35,25 @@ namespace eval fit {
 # Decks
 # ---------------------------------------------------------------------------
 
-# Variable NAME of the Tcl file PATH, sourced in a safe interpreter
-proc fit::read_variable {path name what} {
-    if {![file readable $path]} {
-        error "fit: cannot read the $what $path"
-    }
-    set child [interp create -safe]
-    set failed [catch {
-        $child invokehidden source $path
-        $child eval [list set $name]
-    } value]
-    interp delete $child
-    if {$failed} {
-        error "fit: $path: [lindex [split $value \n] 0]"
-    }
-    return $value
-}
-
 # Unit device of the cells from the sizing FILE, {w l} in um
 proc fit::unit {path} {
-    set sizes [read_variable $path cochlea sizing]
+    set sizes [sizing::read_variable $path cochlea fit]
     return [list [sizing::number $sizes {unit mos w}] [sizing::number $sizes {unit mos l}]]
 }
 
-proc fit::device {name} {
+# File name of a fit, DEVICE_CORNER with _TEMPc added away from 27 C
+proc fit::name {device corner temp} {
     variable devices
-    if {$name ni $devices} {
-        error "fit: unknown device '$name', expected [join $devices { or }]"
+    if {$device ni $devices} {
+        error "fit: unknown device '$device', expected [join $devices { or }]"
     }
-    return $name
+    if {![string is double -strict $temp]} {
+        error "fit: temperature '$temp' is no number"
+    }
+    if {$temp == 27} {
+        return ${device}_$corner
+    }
+    return ${device}_${corner}_${temp}c
 }
 
 # Node voltage of a grid value from the bulk: the pfet is mirrored about VDD
@@ -158,7 +148,7 @@ proc fit::read_sweep {path device} {
         set values [regexp -all -inline {\S+} $line]
         set numbers 0
         foreach value $values {
-            incr numbers [string is double -strict $value]
+            incr numbers [ngspice::number $value]
         }
         if {[llength $values] != 4 || $numbers != 4} {
             error "fit: $path: line $row is not four numbers"
@@ -276,31 +266,31 @@ proc fit::check_bias {points window} {
     variable source
     lassign $source s0 s1
     lassign $window low high
-    set middle [expr {sqrt($low * $high)}]
-    set nearest {}
-    foreach point [weak $points $window] {
-        lassign $point vg vs current
-        set key [list [expr {abs($vs - ($s0 + $s1) / 2.0)}] [expr {abs(log($current / $middle))}]]
-        if {$nearest eq "" || [lindex $key 0] < [lindex $nearest 0 0] - 1e-9
-                || (abs([lindex $key 0] - [lindex $nearest 0 0]) <= 1e-9
-                    && [lindex $key 1] < [lindex $nearest 0 1])} {
-            set nearest [list $key $vg $vs]
-        }
-    }
-    if {$nearest eq ""} {
+    set weak [weak $points $window]
+    if {[llength $weak] == 0} {
         error "fit: no weak-inversion point for the gm/ID check"
     }
-    return [lrange $nearest 1 2]
+    set sources [lsort -real -unique [lmap point $weak {lindex $point 1}]]
+    set distances [lmap vs $sources {expr {abs($vs - ($s0 + $s1) / 2.0)}}]
+    set vs [lindex $sources [lsearch -exact -real $distances [tcl::mathfunc::min {*}$distances]]]
+
+    set middle [expr {sqrt($low * $high)}]
+    set best {}
+    foreach point [lsearch -all -inline -exact -real -index 1 $weak $vs] {
+        set distance [expr {abs(log([lindex $point 2] / $middle))}]
+        if {$best eq "" || $distance < [lindex $best 0]} {
+            set best [list $distance [lindex $point 0]]
+        }
+    }
+    return [list [lindex $best 1] $vs]
 }
 
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
 
-# A number above zero, NaN and Inf excluded
 proc fit::positive {value} {
-    expr {[string is double -strict $value] && ![catch {expr {$value > 0 && $value < Inf}} above]
-        && $above}
+    expr {[ngspice::number $value] && $value > 0}
 }
 
 proc fit::thermal {temp} {
@@ -391,7 +381,7 @@ proc fit::keys {} {
 
 # Read a fit file in a safe interpreter and check its fields
 proc fit::load {path} {
-    set fit [read_variable $path fit fit]
+    set fit [sizing::read_variable $path fit fit]
     if {[catch {dict size $fit}]} {
         error "fit: $path: the fit is not a dict"
     }
@@ -434,11 +424,8 @@ proc fit::write {path fit command} {
 # Sweep, fit, check and write one device at one corner and temperature
 proc fit::run {device corner temp unit folder out} {
     variable windows
-    device $device
+    name $device $corner $temp
     set window [dict get $windows $device]
-    if {![string is double -strict $temp]} {
-        error "fit: temperature '$temp' is no number"
-    }
     lassign $unit w l
 
     set sweep [file join $folder sweep]

@@ -101,15 +101,21 @@ proc ngspice::errors {text} {
     return [lsearch -all -inline -regexp [split $text \n] $failures]
 }
 
+# A number, NaN and Inf excluded
+proc ngspice::number {value} {
+    expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite]
+        && $finite}
+}
+
 # Figures NAME = NUMBER that TEXT prints, as a dict. No figure at all, a
-# figure printed twice or a value that is no number fails.
+# figure printed twice or a value that is no number, NaN or Inf fails.
 proc ngspice::figures {text} {
     set found {}
     foreach line [split $text \n] {
         if {![regexp {^([A-Za-z_]\w*) = (\S*)\s*$} $line - name value]} {
             continue
         }
-        if {![string is double -strict $value]} {
+        if {![number $value]} {
             error "ngspice: $name = '$value' is no number"
         }
         if {[dict exists $found $name]} {

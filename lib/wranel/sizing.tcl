@@ -14,22 +14,29 @@ namespace eval sizing {
     }
 }
 
-# Source FILE in a child interpreter and return its checked dict
-proc sizing::load {path} {
+# Value of the variable NAME set by the Tcl file PATH, sourced in a child
+# interpreter; errors begin with PREFIX
+proc sizing::read_variable {path name prefix} {
     if {![file readable $path]} {
-        error "sizing: cannot read $path"
+        error "$prefix: cannot read $path"
     }
     set child [interp create]
     set failed [catch {
         $child eval [list source $path]
-        $child eval {set cochlea}
-    } result]
+        $child eval [list set $name]
+    } value]
     interp delete $child
     if {$failed} {
-        error "sizing: $path: [lindex [split $result \n] 0]"
+        error "$prefix: $path: [lindex [split $value \n] 0]"
     }
-    check $result
-    return $result
+    return $value
+}
+
+# Source FILE in a child interpreter and return its checked dict
+proc sizing::load {path} {
+    set sizes [read_variable $path cochlea sizing]
+    check $sizes
+    return $sizes
 }
 
 proc sizing::number {sizes key} {
