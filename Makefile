@@ -9,22 +9,31 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS    := ota mimpair section
-SIZING   := design/cochlea.tcl
-NETLISTS := $(CELLS:%=build/spice/%.spice)
+SPICE    := $(CELLS) cres biasseg stage cascade16
+TARGETS  := design/cochlea.tcl
+SIZING   := build/sizing/cochlea.tcl
+FIT_TT   := tests/cases/fit/nfet_01v8_tt.tcl tests/cases/fit/pfet_01v8_tt.tcl
+WRANEL   := bin/wranel $(wildcard lib/wranel/*.tcl)
+NETLISTS := $(SPICE:%=build/spice/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout test signoff mc fit clean
+.PHONY: all sizing netlists layout test signoff mc fit clean
 
-all: netlists layout
+all: sizing netlists layout
 
 # ---------------------------------------------------------------------------
-# Netlists
+# Sizing and netlists
 # ---------------------------------------------------------------------------
+
+sizing: $(SIZING)
+
+$(SIZING): $(TARGETS) $(FIT_TT) $(WRANEL)
+	bin/wranel size --targets $(TARGETS) --out $@
 
 netlists: $(NETLISTS)
 
-$(NETLISTS) &: $(SIZING) lib/wranel/netlist.tcl lib/wranel/sizing.tcl
-	tclsh lib/wranel/netlist.tcl $(SIZING) build/spice
+$(NETLISTS) &: $(SIZING) $(WRANEL)
+	bin/wranel netlist --sizing $(SIZING) --out build/spice
 
 # ---------------------------------------------------------------------------
 # Layouts

@@ -1,22 +1,19 @@
 # ---------------------------------------------------------------------------
-# cochlea.tcl  Sizing dictionary of the cochlea cells
+# cochlea.tcl  Targets of the cochlea cascade for wranel size
 # ---------------------------------------------------------------------------
-# The values are the plan's baseline, entered by hand until wranel size
-# writes this dictionary. Lengths are in um.
+# Peaks in Hz (tap 1, last tap), linear range in V peak at 1% HD3, capacitor
+# budget in F for C1 and C2 of every stage and C_t, unit sizes in um.
 
-set cochlea {
+set targets {
+    peaks        {7900 470}
+    stages       16
+    linear_range 0.0292
+    cap_budget   132e-12
+    q            1.0
+    alpha        3.0
     unit {
-        mos {w 4.0 l 4.0}
+        mos {w 4.0  l 4.0}
         mim {w 22.21 l 22.21}
-    }
-    ota {
-        input {model nfet_01v8 w 4.0 l 4.0 units 1}
-        bump  {model nfet_01v8 w 4.0 l 4.0 units 2}
-        tail  {model nfet_01v8 w 4.0 l 4.0 units 2}
-        load  {model pfet_01v8 w 4.0 l 4.0 units 1}
-    }
-    mimpair {
-        c1 {model cap_mim_m3_1 w 22.21 l 22.21 units 4 farads 4e-12}
-        c2 {model cap_mim_m3_1 w 22.21 l 22.21 units 4 farads 4e-12}
+        res {w 0.35 l 52.5}
     }
 }

@@ -10,17 +10,17 @@ design review that hunted failures in ordinary operation, in limits and
 mismatch, and in budgets. A second round of cases came later from reading the
 plan and the specification, and nothing was simulated for it.
 
-The project has so far built the skeleton, the ota, mimpair and section cells
-(schematic and layout, through DRC, LVS and extraction under the sign-off
-command), the sizing dictionary with its netlister tests, and the planted fault
-mim_spacing. Commit c428e23 added the hd3 bench on the section with its
-Monte Carlo run (make mc), which covers O4. No other bench (ac, supply, dr,
-mux), no wranel fit, size, predict or ideal, no agreement test, guard-ring
-check or cascade, and no crossing exists yet. A row whose test is missing
-names the open item in signoff/pending that keeps it open. For this table the
-sizing tests were run (14 of 14 passed) and the arithmetic of D1 was
-recomputed from section 3.3 of the architecture plan. For O4 the figures are
-those of doc/hd3.rst, from the CI run and make mc of commit c428e23.
+The project has so far built the ota, mimpair and section cells (schematic
+and layout, through DRC, LVS and extraction under the sign-off command), the
+hd3 bench on the section with its Monte Carlo run (make mc), which covers O4,
+the planted fault mim_spacing, wranel fit, and wranel size and netlist, which
+write the schematics of cres, biasseg, stage and cascade16 from the sizing.
+No other bench (ac, supply, dr, mux), no wranel predict or ideal, no
+agreement test, guard-ring check or cascade layout, and no crossing exists
+yet. A row whose test is missing names the open item in signoff/pending that
+keeps it open. For O4 the figures are those of doc/hd3.rst, from the CI run
+and make mc of commit c428e23. Section 1.3 holds the review of the sizing
+change of wranel size.
 
 1.1 First round
 ---------------
@@ -65,10 +65,12 @@ architecture plan.
      - wranel sizes Sb for at most 0.25 nA per unit W/L and refuses a sizing
        whose bias gate comes within 0.1 V of a rail at a crossing
        (section 1.4, item 4).
-     - Not built yet: a sizing case just past the density limit, which must
-       be refused, and the slow and cold crossing. The sizing dictionary has
-       no density rule today. Open as unbuilt:wranel:size and
-       unbuilt:study:crossings.
+     - wranel size refuses a bias density just over 0.25 nA per unit W/L at
+       the first or the last stage of a list (tests/size.test). Not built
+       yet: the gate headroom at the crossings, open as
+       unbuilt:study:crossings. Finding S3 of section 1.3 shows that the
+       density limit alone does not keep the pfet bias gate 0.1 V from VSS
+       at ss and -40 C.
    * - O4
      - The plan gave 0.23% HD3 for g2 at 28 mV, which its own square law
        contradicts (0.92% open loop).
@@ -87,8 +89,9 @@ architecture plan.
      - The baseline Q = 1, alpha = 3 keeps the order over mismatch and over a
        Q and alpha scan. Every tail and current source has at least 32 um2 of
        gate area (sections 1.5 and 2).
-     - The sizing dictionary refuses a tail under 32 um2 ("a tail just under
-       32 um2 fails" in tests/sizing.test). Not built yet: peaks_decrease_mc
+     - The sizing dictionary refuses a tail or current source under 32 um2
+       (tests/sizing.test, the ota tail and the cres bias sink). Not built
+       yet: peaks_decrease_mc
        and 300 samples in make mc, open as unbuilt:bench:ac, unbuilt:bench:mc
        and cochlea:spec:peaks_decrease*.
    * - L2
@@ -176,9 +179,11 @@ architecture plan.
        branch of the transconductor is made of unit devices of one width and
        length (sections 1.3 to 1.5).
      - The sizing dictionary refuses a ratio made by width ("a ratio made by
-       width fails" in tests/sizing.test, on the ota middle branch). Not built
-       yet: the agreement test on Req at unequal biases, open as
-       unbuilt:check:agreement and unbuilt:cell:cres.
+       width fails" in tests/sizing.test, on the ota middle branch). The cres
+       schematic is made of parallel units of one device, and
+       tests/netlist.test holds it within 25% of the sizing's R at the
+       stage 1 and stage 16 bias. Not built yet: the agreement test on Req
+       at unequal biases, open as unbuilt:check:agreement.
    * - F3
      - A trial fit gives kappa = 0.80, so the planted UT-for-UT/kappa patch
        moves the predicted gm by 1.25, right at the 25% bar. It is caught
@@ -226,3 +231,118 @@ recomputed from the two transient points of section 3.3, with no simulation.
      - Not built yet: the dr bench. The rule stands in the description of
        unbuilt:bench:dr until the bench exists, and the rows stay open as
        cochlea:spec:dynamic_range_tap8*.
+
+1.3 Sizing change
+-----------------
+
+wranel size fills in what the plan leaves open for the stage, the fluid
+resistor, the bias line and the apex, and departs from it in three points:
+the tracking followers run at the full tail current (the same ota cell as g1
+and g2), the reference currents follow from the end diodes (55.5 nA and
+37.4 nA at the baseline, not 40 nA each), and C_t is drawn as plates of its
+own size. One reviewer, given only the plan and the change, hunted faults
+with small ngspice runs on the kit's devices (about 8 CPU-minutes, tt and
+27 C unless stated) and with hand calculations. The findings are listed
+below. Rows marked open are named in the closing note of the issue that
+built wranel size, and are not yet covered by a test that fails on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The change built each resistor device as a string of series units
+       (8 and 9), a W/L of 1/8 and 1/9. A run with ideal bias currents gave
+       Rn = 1122 MOhm and Rp = 1419 MOhm at stage 1 against 18.2 MOhm, and
+       the ladder would sum to about 41 GOhm. Series units alone cannot meet
+       the plan either, since Sr of at most one unit and 0.25 nA per unit
+       W/L give Rn of 116 MOhm or more.
+     - serious
+     - Sb and Sr are both parallel units of the unit device, so the ratio
+       is a ratio of counts. This departs from the plan's "Sr as series
+       units".
+     - tests/netlist.test counts the parallel units of cres and holds cres
+       in ngspice within 25% of the sizing's R at stage 1 and stage 16.
+   * - S2
+     - Sinks made as strings of three series units carried 1/2.68 of a unit,
+       not 1/3, so the fluid-resistor bias ran 10% to 14% high. With the
+       followers on T, R came out 16% (stage 1) and 17% (stage 16) under
+       the sizing, and with the ota's g of 296.5 nS against 329 nS at stage 1
+       R g fell to 2.28 and 2.48 against alpha = 3.
+     - moderate
+     - The cres bias is a copy of the tail (two parallel units on VB) through
+       a pfet mirror of 15 units into outputs of 2, turned round by an nfet
+       mirror of 2 to 2 for the pfet side, so every ratio is one of parallel
+       units. The copy still sits at a drain near 1 V against the tail's
+       0.45 V and carries 7% to 10% more than the tail unit.
+     - Partly fixed. tests/netlist.test gives R 9.3% (stage 1) and 13.4%
+       (stage 16) under the sizing (doc/sizing.rst, section 1.7). The ota's
+       g is open as unbuilt:check:agreement.
+   * - S3
+     - At ss and -40 C the pfet bias gate GP of stage 1 sat at 0.055 V, and
+       reached 0.1 V only near 0.05 nA per unit W/L. The 0.25 nA density
+       limit does not keep the plan's 0.1 V from the rail there.
+     - moderate
+     - Open. A larger Sb,p or less pfet bias at the high-current stages,
+       and a sizing refused at the crossings.
+     - Not built yet: the slow and cold crossing, open as
+       unbuilt:study:crossings.
+   * - S4
+     - T and the nfet bias gate lag the common mode at signal frequencies,
+       because the bias gates carry the capacitance of many units and the
+       followers' gm scales with the stage current. With 20 mV of common
+       mode the resistance swung 6.9% at 8 kHz (stage 1) and 9.5% at 1 kHz
+       (stage 16), against 0.2% slowly, and the resistor current showed
+       2.2% to 2.9% HD2. The runs held no junction capacitance.
+     - moderate
+     - Open. Fewer bias units at the low-current stages or more follower
+       current there, checked with a transient at each stage's f0.
+     - Not built yet: the dr bench, open as unbuilt:bench:dr.
+   * - S5
+     - The line was sized at the kit's 2000 Ohm a square over the drawn
+       width, 45 MOhm, but the kit's model takes an effective width of
+       0.27 um for the drawn 0.35 um. ngspice gave 58 MOhm, a tilt of
+       96.4 mV against 88 mV and 1.66 nA against 1.96 nA. The map span held
+       (11.42 against 11.39 at tt, 11.52 and 11.28 at high and low
+       resistors).
+     - minor
+     - wranel takes a unit's resistance from the kit model's effective width
+       and heads (387.0 kOhm a unit of 150 squares), and sizes the line at
+       46.44 MOhm in 8 units a segment.
+     - tests/netlist.test holds one biasseg in ngspice within 1% of the
+       sizing (-0.02%), and tests/size.test holds the unit against its hand
+       calculation.
+   * - S6
+     - The change did not say which plate of C_t goes on AT.
+     - minor
+     - The top plate is on AT and the bottom plate on VSS, as for C1.
+     - tests/netlist.test checks the C_t instances from AT to VSS.
+   * - S7
+     - The capacitor budget steps in whole units (every budget from 130.3 pF
+       to 162.9 pF gives 4 units) and sets no floor for the dynamic range.
+     - minor
+     - The budget counts C2 = Q^2 C1 for any Q and refuses a C2 that is not
+       whole units. C1 is settled against the dr row by measurement.
+     - tests/size.test on C2 = Q^2 C1. Not built yet: the dr bench, open as
+       unbuilt:bench:dr.
+   * - S8
+     - With one terminal driven at 20 mV the cres read 0.445% HD3 at stage 1
+       and 0.92% at stage 16, so 1% falls near 21 mV at stage 16 against the
+       plan's 23 mV to 25 mV. Strings of two units did not help.
+     - minor
+     - Open. No cause found.
+     - Not built yet: the dr bench, open as unbuilt:bench:dr.
+
+The reviewer found sound, by simulation: the pfet mirror (6.84 nA against
+its sink's 6.86 nA at tt), the nfet and pfet bias gates at tt and at ff,
+85 C and 1.62 V (1.27 V to 1.37 V and 0.22 V to 0.35 V), T within 1.1 mV of
+the middle of the resistor with two full-tail followers, the line current at
+3.1% and 4.2% of the end diodes' currents, and C_t at 2.31 pF, where 2 pF
+lowers the least peak step to 3.67% (3.28% over the plan's Q and alpha scan)
+and 3 pF to 2.04% over the scan. Mismatch, layout parasitics, the apex cres
+and the whole cascade's AC response were not checked.

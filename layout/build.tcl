@@ -12,7 +12,7 @@ if {[catch {
     source [file join $root layout common.tcl]
     source [file join $root layout $cell.tcl]
 
-    set sizes [sizing::load [file join $root design cochlea.tcl]]
+    set sizes [sizing::load [file join $root build sizing cochlea.tcl]]
     draw_$cell $sizes
     load $cell
     select top cell

@@ -7,7 +7,8 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wranel netlist.tcl]
-set sizes  [sizing::load [file join $root design cochlea.tcl]]
+source [file join $root lib wranel ngspice.tcl]
+set sizes  [sizing::load [file join $root tests cases sizing baseline.tcl]]
 set folder [makeDirectory netlist]
 netlist::write $sizes $folder
 
@@ -67,6 +68,112 @@ test netlist-section-count {section holds two ota and one mimpair} -body {
     }
 } -result {ota ota mimpair}
 
+# Instances of a composite cell as {name subcircuit} pairs
+proc instances {cell} {
+    lmap line [elements $cell] {
+        if {![string match X* $line]} continue
+        set end [expr {[string match L=* [lindex $line end]] ? "end-2" : "end"}]
+        list [lindex $line 0] [lindex $line $end]
+    }
+}
+
+# Kit devices of CELL on the nets of their terminals, as {prefix nets}
+# counts, the unit number dropped
+proc wiring {cell} {
+    set counts {}
+    foreach line [elements $cell] {
+        if {![regexp {^X([a-z_]+?)_\d+ (.*) sky130_fd_pr__} $line - prefix nets]} {
+            continue
+        }
+        dict incr counts [list $prefix $nets]
+    }
+    return $counts
+}
+
+# cres: resistor 7 nfet and 7 pfet units in parallel, bias 21 and 23
+# units, a copy of the tail of 2 units, a pfet mirror of 15, 2 and 2 units
+# and an nfet mirror of 2 and 2 units: 34 nfet and 49 pfet units
+test netlist-cres-count {cres holds 34 nfet and 49 pfet units of 4/4} -body {
+    tally cres
+} -result {{sky130_fd_pr__nfet_01v8 4.0 4.0} 34 {sky130_fd_pr__pfet_01v8 4.0 4.0} 49}
+
+test netlist-cres-wiring {the devices of cres sit on their nets} -body {
+    set counts [wiring cres]
+    lmap key {
+        {res_n {P GN N VSS}} {res_p {P GP N T}} {bias_n {GN GN T VSS}}
+        {bias_p {GP GP T T}} {sink {MIRROR VB VSS VSS}}
+        {mirror_d {MIRROR MIRROR VDD VDD}} {mirror_n {GN MIRROR VDD VDD}}
+        {mirror_p {DOWN MIRROR VDD VDD}} {down_d {DOWN DOWN VSS VSS}}
+        {down_o {GP DOWN VSS VSS}}
+    } {
+        expr {[dict exists $counts $key] ? [dict get $counts $key] : 0}
+    }
+} -result {7 7 21 23 2 15 2 2 2 2}
+
+# biasseg: 8 units of 52.5/0.35 = 150 squares in series, 1200 squares
+test netlist-biasseg-count {biasseg is 8 res_xhigh_po units of 150 squares in series} -body {
+    set squares 0.0
+    set chain {}
+    foreach line [elements biasseg] {
+        if {[regexp {^X\S+ (\S+) (\S+) VSS sky130_fd_pr__res_xhigh_po_0p35 W=(\S+) L=(\S+)$} \
+                $line - from to w l]} {
+            set squares [expr {$squares + $l / $w}]
+            lappend chain $from $to
+        }
+    }
+    list [dict get [tally biasseg] {sky130_fd_pr__res_xhigh_po_0p35 0.35 52.5}] \
+        [format %.0f $squares] [lindex $chain 0] [lindex $chain end]
+} -result {8 1200 T0 T1}
+
+test netlist-stage-count {stage holds a section, a cres and two followers} -body {
+    lmap line [elements stage] {
+        if {![string match X* $line]} continue
+        lrange $line 1 end
+    }
+} -result {{A B E VB VDD VSS section} {AP A T VB VDD VSS cres} {AP T T VB VDD VSS ota} {A T T VB VDD VSS ota}}
+
+# cascade16: 16 stages, 15 segments, apex cres with two followers, C_t of
+# two plates 23.88 um square, end diodes of 3 and 25 units
+test netlist-cascade-count {cascade16 holds its stages, line, apex and diodes} -body {
+    set counts {}
+    foreach pair [instances cascade16] {
+        dict incr counts [lindex $pair 1]
+    }
+    set counts
+} -result {stage 16 cres 1 ota 2 sky130_fd_pr__cap_mim_m3_1 2 biasseg 15 sky130_fd_pr__nfet_01v8 28}
+
+test netlist-cascade-ladder {each stage hangs from the previous fluid node} -body {
+    set wrong {}
+    set previous IN
+    set k 0
+    foreach line [elements cascade16] {
+        if {![string match Xstage_* $line]} continue
+        incr k
+        set vb [expr {$k == 1 ? "IREF_HI" : $k == 16 ? "IREF_LO" : "VB_$k"}]
+        if {[lrange $line 1 4] ne [list $previous A_$k B_$k $vb]} {
+            lappend wrong $line
+        }
+        set previous A_$k
+    }
+    list $k $wrong
+} -result {16 {}}
+
+test netlist-cascade-apex {C_t is 1140.51 um2 of MiM from AT to VSS} -body {
+    set area 0.0
+    foreach line [elements cascade16] {
+        if {[regexp {^Xct_\d+ AT VSS sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)$} $line - w l]} {
+            set area [expr {$area + $w * $l}]
+        }
+    }
+    format %.2f $area
+} -result 1140.51
+
+test netlist-cascade-diodes {the end diodes are 3 and 25 units on the reference pins} -body {
+    set counts [wiring cascade16]
+    list [dict get $counts {diode_hi {IREF_HI IREF_HI VSS VSS}}] \
+        [dict get $counts {diode_lo {IREF_LO IREF_LO VSS VSS}}]
+} -result {3 25}
+
 # ---------------------------------------------------------------------------
 # Against the sizing
 # ---------------------------------------------------------------------------
@@ -83,10 +190,16 @@ test netlist-ota-sizing {ota units follow the dictionary} -body {
 } -result {8 8}
 
 test netlist-ports {ports follow the cell table} -body {
-    lmap cell {ota mimpair section} {
+    lmap cell {ota mimpair section cres biasseg stage} {
         lrange [lindex [elements $cell] 0] 1 end
     }
-} -result {{ota INP INN OUT VB VDD VSS} {mimpair A B E VSS} {section A B E VB VDD VSS}}
+} -result {{ota INP INN OUT VB VDD VSS} {mimpair A B E VSS} {section A B E VB VDD VSS} {cres P N T VB VDD VSS} {biasseg T0 T1 VSS} {stage AP A B VB VDD VSS}}
+
+test netlist-cascade-ports {cascade16 ports are IN, A_1 to A_16, B_1 to B_16 and the rest} -body {
+    set ports [lrange [lindex [elements cascade16] 0] 2 end]
+    list [llength $ports] [lindex $ports 0] [lindex $ports 1] [lindex $ports 16] \
+        [lindex $ports 17] [lindex $ports 32] [lrange $ports 33 end]
+} -result {37 IN A_1 A_16 B_1 B_16 {IREF_HI IREF_LO VDD VSS}}
 
 test netlist-connections {ota units sit on the nets of the circuit} -body {
     lmap line [elements ota] {
@@ -100,7 +213,7 @@ test netlist-connections {ota units sit on the nets of the circuit} -body {
 
 test netlist-no-ideal {no ideal element and no m= in any cell} -body {
     set found {}
-    foreach cell {ota mimpair section} {
+    foreach cell [netlist::cells $sizes] {
         foreach line [elements $cell] {
             if {[regexp -nocase {^[rclvibefgh]} $line] || [regexp -nocase {\sm=} $line]} {
                 lappend found $line
@@ -117,10 +230,104 @@ test netlist-no-ideal {no ideal element and no m= in any cell} -body {
 test netlist-refusal {a bad sizing writes no file and says one line} -body {
     set target [makeDirectory refused]
     set status [catch {
-        exec tclsh [file join $root lib wranel netlist.tcl] \
-            [file join $root tests cases sizing width_ratio.tcl] $target
+        exec [info nameofexecutable] [file join $root bin wranel] netlist \
+            --sizing [file join $root tests cases sizing width_ratio.tcl] --out $target
     } message]
     list $status [llength [split [string trim $message] \n]] [glob -nocomplain -dir $target *]
 } -result {1 1 {}}
+
+test netlist-missing-sizing {a missing sizing file writes no file and says one line} -body {
+    set target [makeDirectory refused_missing]
+    set status [catch {
+        exec [info nameofexecutable] [file join $root bin wranel] netlist \
+            --sizing [file join $root tests cases sizing absent.tcl] --out $target
+    } message]
+    list $status [string trim $message] [glob -nocomplain -dir $target *]
+} -match glob -result {1 {wranel: sizing: cannot read */absent.tcl} {}}
+
+# ---------------------------------------------------------------------------
+# Second simulations
+# ---------------------------------------------------------------------------
+
+# Deck of the netlists of FOLDER at tt with the lines of BODY, run in its
+# own folder; the printout
+proc simulate {name body} {
+    set run [makeDirectory $name]
+    set includes [lmap cell [netlist::cells $::sizes] {
+        set cell ".include [file join $::folder $cell.spice]"
+    }]
+    set deck [join [list "$name for netlist.test" [ngspice::header tt] {*}$includes \
+        {*}$body ".end"] \n]
+    return [ngspice::run $run [ngspice::deck $run $deck]]
+}
+
+# Value of NAME = X in TEXT
+proc printed {text name} {
+    if {![regexp -line "^[string map {( \\( ) \\)} $name] = (\\S+)\$" $text - value]} {
+        error "the run printed no $name"
+    }
+    return $value
+}
+
+test netlist-biasseg-ohms {one biasseg in ngspice is the sizing's resistance within 1%} -body {
+    set text [simulate biasseg_ohms {
+        "Vt T0 0 0.41" "Vb T1 0 0.40" "Xseg T0 T1 0 biasseg"
+        ".control" "op" "print 0.01/i(vb)" ".endc"}]
+    set ohms [printed $text 0.01/i(vb)]
+    expr {abs($ohms / [dict get $sizes biasseg ohms] - 1) < 0.01}
+} -result 1
+
+# The fluid resistor of stage K with its two followers, VB from one unit
+# diode at the tail's current per unit, 1 mV across it about 0.9 V
+proc fluid_ohms {k} {
+    set stage [lindex [dict get $::sizes stages] [expr {$k - 1}]]
+    set unit_amps [expr {[dict get $stage ib] / [dict get $::sizes ota tail units]}]
+    set text [simulate cres_$k [list \
+        "Vdd VDD 0 1.8" "Vp P 0 0.9005" "Vn N 0 0.8995" \
+        "Iref VDD VB $unit_amps" \
+        "Xref VB VB 0 0 sky130_fd_pr__nfet_01v8 W=4.0 L=4.0" \
+        "Xres P N T VB VDD 0 cres" \
+        "Xfollow_p P T T VB VDD 0 ota" "Xfollow_n N T T VB VDD 0 ota" \
+        ".control" "op" "print 0.001/i(vn)" ".endc"]]
+    return [list [printed $text 0.001/i(vn)] [dict get $stage r]]
+}
+
+test netlist-cres-ohms {cres at stage 1 and stage 16 bias is the sizing's R within 25%} -body {
+    lmap k {1 16} {
+        lassign [fluid_ohms $k] simulated sized
+        expr {abs($simulated / $sized - 1) < 0.25}
+    }
+} -result {1 1}
+
+# ---------------------------------------------------------------------------
+# Operating point
+# ---------------------------------------------------------------------------
+
+# The cascade at tt with IN at 0.9 V and the reference currents of the
+# sizing. The fluid ladder holds A_16 at IN, and the line tilts down from
+# IREF_HI.
+test netlist-cascade-op {cascade16 runs in ngspice: A_16 at IN, the tilt near its design} -body {
+    set run [makeDirectory cascade_op]
+    set includes [lmap cell [netlist::cells $sizes] {
+        set cell ".include [file join $folder $cell.spice]"
+    }]
+    set ports [lrange [lindex [elements cascade16] 0] 2 end]
+    set deck [join [list "cascade16 operating point for netlist.test" \
+        [ngspice::header tt] {*}$includes \
+        "Vdd VDD 0 1.8" "Vin IN 0 0.9" \
+        "Ihi VDD IREF_HI [dict get $sizes bias iref_hi]" \
+        "Ilo VDD IREF_LO [dict get $sizes bias iref_lo]" \
+        "Xcascade [lreplace $ports end end 0] cascade16" \
+        ".control" "op" \
+        "print v(a_16)-v(in) v(iref_hi)-v(iref_lo)" \
+        ".endc" ".end"] \n]
+    set text [ngspice::run $run [ngspice::deck $run $deck]]
+    if {![regexp {v\(a_16\)-v\(in\) = (\S+)} $text - offset]
+            || ![regexp {v\(iref_hi\)-v\(iref_lo\) = (\S+)} $text - tilt]} {
+        error "the operating point printed no offset or tilt"
+    }
+    set design [dict get $sizes bias line_volts]
+    list [expr {abs($offset) < 5e-3}] [expr {abs($tilt / $design - 1) < 0.2}]
+} -result {1 1}
 
 cleanupTests

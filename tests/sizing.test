@@ -26,13 +26,13 @@ customMatch oneline {apply {{pattern message} {
 # Baseline
 # ---------------------------------------------------------------------------
 
-test sizing-baseline {the plan's baseline is accepted} -body {
-    set sizes [sizing::load [file join $root design cochlea.tcl]]
+test sizing-baseline {the baseline sizing is accepted} -body {
+    set sizes [sizing::load [file join $cases baseline.tcl]]
     list [dict get $sizes ota tail units] [dict get $sizes mimpair c1 units]
 } -result {2 4}
 
 test sizing-c1-value {C1 of the baseline is 4 pF within 0.1%} -body {
-    set sizes [sizing::load [file join $root design cochlea.tcl]]
+    set sizes [sizing::load [file join $cases baseline.tcl]]
     expr {abs([sizing::mim_farads [dict get $sizes mimpair c1]] - 4e-12) < 4e-15}
 } -result 1
 
@@ -63,6 +63,18 @@ test sizing-fractional {a unit count that is not whole fails} -body {
 test sizing-tail-area {a tail just under 32 um2 fails} -body {
     refusal tail_area_low
 } -match oneline -result {sizing: ota.tail: gate area 31.92 um2 is under 32.0 um2}
+
+test sizing-sink-area {a fluid-resistor sink of one unit fails} -body {
+    refusal sink_area_low
+} -match oneline -result {sizing: cres.sink: gate area 16 um2 is under 32.0 um2}
+
+test sizing-resistor-unit {a bias-line resistor off the unit fails} -body {
+    refusal resistor_unit
+} -match oneline -result {sizing: biasseg.resistor.l: 60.0 um is not the unit's 52.5 um*}
+
+test sizing-apex-side {a C_t plate just over 30 um fails} -body {
+    refusal apex_side_high
+} -match oneline -result {sizing: apex.ct.w: 30.01 um is outside*}
 
 test sizing-bump-ratio {a middle branch of three units fails} -body {
     refusal bump_ratio

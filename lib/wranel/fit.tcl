@@ -35,10 +35,10 @@ namespace eval fit {
 # Decks
 # ---------------------------------------------------------------------------
 
-# Unit device of the cells from the sizing FILE, {w l} in um
+# Unit device of the cells from the targets FILE, {w l} in um
 proc fit::unit {path} {
-    set sizes [sizing::read_variable $path cochlea fit]
-    return [list [sizing::number $sizes {unit mos w}] [sizing::number $sizes {unit mos l}]]
+    set targets [sizing::read_variable $path targets fit]
+    return [list [sizing::number $targets {unit mos w}] [sizing::number $targets {unit mos l}]]
 }
 
 # File name of a fit, DEVICE_CORNER with _TEMPc added away from 27 C
@@ -408,13 +408,7 @@ proc fit::write {path fit command} {
         lappend lines [format "    %-8s %s" $key [list [dict get $fit $key]]]
     }
     lappend lines "\}"
-    file mkdir [file dirname $path]
-    set partial $path.partial
-    set channel [open $partial w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $partial $path
-    return $path
+    return [sizing::replace $path "[join $lines \n]\n"]
 }
 
 # ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# netlist.tcl  Writes the SPICE schematics of the cells
+# netlist.tcl  SPICE schematics of the cells from the sizing
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] sizing.tcl]
@@ -9,87 +9,212 @@ namespace eval netlist {
         ota     {INP INN OUT VB VDD VSS}
         mimpair {A B E VSS}
         section {A B E VB VDD VSS}
+        cres    {P N T VB VDD VSS}
+        biasseg {T0 T1 VSS}
+        stage   {AP A B VB VDD VSS}
     }
 }
 
-# One line per unit, named NAME_1, NAME_2 and so on
-proc netlist::units {name nodes device} {
+# Name of the cascade cell of SIZES
+proc netlist::cascade_name {sizes} {
+    return cascade[sizing::units $sizes {targets stages}]
+}
+
+# Ports of CELL; the cascade's follow from its stage count
+proc netlist::cell_ports {sizes cell} {
+    variable ports
+    if {[dict exists $ports $cell]} {
+        return [dict get $ports $cell]
+    }
+    set stages [sizing::units $sizes {targets stages}]
+    set a {}
+    set b {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend a A_$k
+        lappend b B_$k
+    }
+    return [concat IN $a $b IREF_HI IREF_LO VDD VSS]
+}
+
+# Every cell of SIZES, leaves first
+proc netlist::cells {sizes} {
+    return [list ota mimpair section cres biasseg stage [cascade_name $sizes]]
+}
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+proc netlist::size {device} {
+    return "W=[dict get $device w] L=[dict get $device l]"
+}
+
+# Parallel units of a MOS, named NAME_1, NAME_2 and so on
+proc netlist::mos {name drain gate source bulk device} {
     set model sky130_fd_pr__[dict get $device model]
-    set size "W=[dict get $device w] L=[dict get $device l]"
     set lines {}
     for {set unit 1} {$unit <= [dict get $device units]} {incr unit} {
-        lappend lines "X${name}_$unit $nodes $model $size"
+        lappend lines "X${name}_$unit $drain $gate $source $bulk $model [size $device]"
     }
     return [join $lines \n]
 }
 
-proc netlist::header {cell} {
-    variable ports
-    return "* $cell.spice written by lib/wranel/netlist.tcl from the sizing dictionary\n\n.subckt $cell [dict get $ports $cell]"
+# Parallel units of a capacitor between PLUS and MINUS
+proc netlist::units {name plus minus device} {
+    set model sky130_fd_pr__[dict get $device model]
+    set lines {}
+    for {set unit 1} {$unit <= [dict get $device units]} {incr unit} {
+        lappend lines "X${name}_$unit $plus $minus $model [size $device]"
+    }
+    return [join $lines \n]
 }
+
+# Series units of a two-terminal device from FIRST to LAST
+proc netlist::string_of {name first last body device} {
+    set model sky130_fd_pr__[dict get $device model]
+    set count [dict get $device units]
+    set lines {}
+    set top $first
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        set bottom [expr {$unit == $count ? $last : "${name}_$unit"}]
+        lappend lines "X${name}_$unit $top $bottom $body $model [size $device]"
+        set top $bottom
+    }
+    return [join $lines \n]
+}
+
+# Subcircuit CELL of the element LINES, with the file's first line
+proc netlist::cell {sizes cell lines} {
+    return [join [list "* $cell.spice written by wranel: bin/wranel netlist" "" \
+        ".subckt $cell [cell_ports $sizes $cell]" {*}$lines ".ends $cell"] \n]
+}
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
 
 # Bump-linearised pair, pfet mirror load, nfet tail
 proc netlist::ota {sizes} {
     set ota [dict get $sizes ota]
-    return [join [list \
-        [header ota] \
+    return [cell $sizes ota [list \
         "* input pair" \
-        [units input_p "MIRROR INP TAIL VSS" [dict get $ota input]] \
-        [units input_n "OUT INN TAIL VSS"    [dict get $ota input]] \
+        [mos input_p MIRROR INP TAIL VSS [dict get $ota input]] \
+        [mos input_n OUT    INN TAIL VSS [dict get $ota input]] \
         "* middle branch" \
-        [units bump_p  "BUMP INP TAIL VSS"   [dict get $ota bump]] \
-        [units bump_n  "VDD INN BUMP VSS"    [dict get $ota bump]] \
+        [mos bump_p  BUMP INP TAIL VSS [dict get $ota bump]] \
+        [mos bump_n  VDD  INN BUMP VSS [dict get $ota bump]] \
         "* load" \
-        [units load_d  "MIRROR MIRROR VDD VDD" [dict get $ota load]] \
-        [units load_o  "OUT MIRROR VDD VDD"    [dict get $ota load]] \
+        [mos load_d  MIRROR MIRROR VDD VDD [dict get $ota load]] \
+        [mos load_o  OUT    MIRROR VDD VDD [dict get $ota load]] \
         "* tail" \
-        [units tail    "TAIL VB VSS VSS"     [dict get $ota tail]] \
-        ".ends ota"] \n]
+        [mos tail    TAIL VB VSS VSS [dict get $ota tail]]]]
 }
 
 # C2 top plate on A, C1 bottom plate on VSS
 proc netlist::mimpair {sizes} {
     set pair [dict get $sizes mimpair]
-    return [join [list \
-        [header mimpair] \
-        [units c2 "A B"   [dict get $pair c2]] \
-        [units c1 "E VSS" [dict get $pair c1]] \
-        ".ends mimpair"] \n]
+    return [cell $sizes mimpair [list \
+        [units c2 A B   [dict get $pair c2]] \
+        [units c1 E VSS [dict get $pair c1]]]]
 }
 
 # g1 senses A - B into C1 on E, g2 follows E onto B
 proc netlist::section {sizes} {
-    return [join [list \
-        [header section] \
+    return [cell $sizes section [list \
         "Xg1 A B E VB VDD VSS ota" \
         "Xg2 E B B VB VDD VSS ota" \
-        "Xcaps A B E VSS mimpair" \
-        ".ends section"] \n]
+        "Xcaps A B E VSS mimpair"]]
 }
 
+# nfet and pfet in subthreshold ohmic operation between P and N, each with
+# a diode-connected bias device whose source is the tracking node T. The
+# pfet pair sits in its own n-well on T. The bias current is the tail's
+# copy on VB divided down by a pfet mirror of whole units, one output into
+# GN and one turned round by an nfet mirror to draw from GP.
+proc netlist::cres {sizes} {
+    set cres [dict get $sizes cres]
+    return [cell $sizes cres [list \
+        "* resistor" \
+        [mos res_n P GN N VSS [dict get $cres res_n]] \
+        [mos res_p P GP N T   [dict get $cres res_p]] \
+        "* bias devices" \
+        [mos bias_n GN GN T VSS [dict get $cres bias_n]] \
+        [mos bias_p GP GP T T   [dict get $cres bias_p]] \
+        "* copy of the tail" \
+        [mos sink MIRROR VB VSS VSS [dict get $cres sink]] \
+        "* pfet mirror" \
+        [mos mirror_d MIRROR MIRROR VDD VDD [dict get $cres mirror_d]] \
+        [mos mirror_n GN     MIRROR VDD VDD [dict get $cres mirror_n]] \
+        [mos mirror_p DOWN   MIRROR VDD VDD [dict get $cres mirror_p]] \
+        "* nfet mirror from GP" \
+        [mos down_d DOWN DOWN VSS VSS [dict get $cres down_d]] \
+        [mos down_o GP   DOWN VSS VSS [dict get $cres down_o]]]]
+}
+
+# One segment of the bias line
+proc netlist::biasseg {sizes} {
+    return [cell $sizes biasseg [list \
+        [string_of r T0 T1 VSS [dict get $sizes biasseg resistor]]]]
+}
+
+# Section on A, fluid resistor from the previous node AP, and the two
+# followers that hold T at the middle of the resistor
+proc netlist::stage {sizes} {
+    return [cell $sizes stage [list \
+        "Xsection A B E VB VDD VSS section" \
+        "Xres AP A T VB VDD VSS cres" \
+        "Xfollow_p AP T T VB VDD VSS ota" \
+        "Xfollow_n A  T T VB VDD VSS ota"]]
+}
+
+# Stages on the fluid ladder from IN, the R-C apex, the bias line between
+# the end diodes. VB of the first stage is the IREF_HI net and of the last
+# the IREF_LO net.
+proc netlist::cascade {sizes} {
+    set stages [sizing::units $sizes {targets stages}]
+    set name [cascade_name $sizes]
+    for {set k 1} {$k <= $stages} {incr k} {
+        set vb($k) VB_$k
+    }
+    set vb(1) IREF_HI
+    set vb($stages) IREF_LO
+
+    set lines [list "* stages"]
+    set previous IN
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend lines "Xstage_$k $previous A_$k B_$k $vb($k) VDD VSS stage"
+        set previous A_$k
+    }
+
+    lappend lines "* apex" \
+        "Xapex_res A_$stages AT TT $vb($stages) VDD VSS cres" \
+        "Xapex_follow_p A_$stages TT TT $vb($stages) VDD VSS ota" \
+        "Xapex_follow_n AT TT TT $vb($stages) VDD VSS ota" \
+        [units ct AT VSS [dict get $sizes apex ct]]
+
+    lappend lines "* bias line"
+    for {set k 1} {$k < $stages} {incr k} {
+        lappend lines "Xline_$k $vb($k) $vb([expr {$k + 1}]) VSS biasseg"
+    }
+
+    lappend lines "* end diodes" \
+        [mos diode_hi IREF_HI IREF_HI VSS VSS [dict get $sizes bias diode_hi]] \
+        [mos diode_lo IREF_LO IREF_LO VSS VSS [dict get $sizes bias diode_lo]]
+    return [cell $sizes $name $lines]
+}
+
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+
+# Every cell's file in FOLDER, each written aside and renamed
 proc netlist::write {sizes folder} {
-    variable ports
     file mkdir $folder
-    foreach cell [dict keys $ports] {
-        set text "[$cell $sizes]\n"
-        set path [file join $folder $cell.spice]
-        set partial $path.partial
-        set channel [open $partial w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $partial $path
+    set cascade [cascade_name $sizes]
+    set written {}
+    foreach name [cells $sizes] {
+        set text "[expr {$name eq $cascade ? [cascade $sizes] : [$name $sizes]}]\n"
+        lappend written [sizing::replace [file join $folder $name.spice] $text]
     }
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh netlist.tcl SIZING FOLDER"
-        exit 2
-    }
-    if {[catch {
-        netlist::write [sizing::load [lindex $argv 0]] [lindex $argv 1]
-    } message]} {
-        puts stderr $message
-        exit 1
-    }
+    return $written
 }

@@ -7,11 +7,22 @@ namespace eval sizing {
     variable mim_farads_um2 2e-15
     variable mim_grow_um    0.15
     variable mim_side_um    {2.0 30.0}
-    variable tail_area_um2  32.0
+    variable source_area_um2 32.0
+
+    # Devices of each cell, and those drawn at their own size
     variable devices {
         ota     {input bump tail load}
         mimpair {c1 c2}
+        cres    {res_n res_p bias_n bias_p sink mirror_d mirror_n mirror_p down_d down_o}
+        biasseg {resistor}
+        apex    {ct}
+        bias    {diode_hi diode_lo}
     }
+    variable own_size {{apex ct}}
+
+    # Every tail and current source
+    variable sources {{ota tail} {cres sink} {cres mirror_d} {cres mirror_n}
+        {cres mirror_p} {cres down_d} {cres down_o} {bias diode_hi} {bias diode_lo}}
 }
 
 # Value of the variable NAME set by the Tcl file PATH, sourced in a child
@@ -30,6 +41,18 @@ proc sizing::read_variable {path name prefix} {
         error "$prefix: $path: [lindex [split $value \n] 0]"
     }
     return $value
+}
+
+# Write TEXT to PATH through a partial file renamed at the end, so a run
+# that stops leaves no half-written file
+proc sizing::replace {path text} {
+    file mkdir [file dirname $path]
+    set partial $path.partial
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+    return $path
 }
 
 # Source FILE in a child interpreter and return its checked dict
@@ -61,11 +84,13 @@ proc sizing::units {sizes key} {
 # Every ratio is made of whole units of one width and length
 proc sizing::check {sizes} {
     variable devices
+    variable own_size
     variable mim_side_um
-    variable tail_area_um2
+    variable source_area_um2
+    variable sources
 
-    foreach kind {mos mim} {
-        foreach side {w l} {
+    foreach {kind sides} {mos {w l} mim {w l} res {w l}} {
+        foreach side $sides {
             set unit($kind,$side) [number $sizes [list unit $kind $side]]
         }
     }
@@ -87,6 +112,7 @@ proc sizing::check {sizes} {
             switch -- $model {
                 nfet_01v8 - pfet_01v8 { set kind mos }
                 cap_mim_m3_1          { set kind mim }
+                res_xhigh_po_0p35     { set kind res }
                 default {
                     error "sizing: [join $key .].model: '$model' is not a\
                         device of the cells"
@@ -94,7 +120,12 @@ proc sizing::check {sizes} {
             }
             foreach side {w l} {
                 set value [number $sizes [concat $key $side]]
-                if {$value != $unit($kind,$side)} {
+                if {$key in $own_size} {
+                    if {$value < $least || $value > $most} {
+                        error "sizing: [join $key .].$side: $value um is outside\
+                            the kit's $least um to $most um"
+                    }
+                } elseif {$value != $unit($kind,$side)} {
                     error "sizing: [join $key .].$side: $value um is not the\
                         unit's $unit($kind,$side) um; make the ratio of\
                         whole units"
@@ -104,21 +135,25 @@ proc sizing::check {sizes} {
         }
     }
 
-    # ota
-    set tail [dict get $sizes ota tail]
-    set area [expr {[dict get $tail units] * [dict get $tail w] * [dict get $tail l]}]
-    if {$area < $tail_area_um2} {
-        error "sizing: ota.tail: gate area $area um2 is under $tail_area_um2 um2"
+    # Tails and current sources
+    foreach key $sources {
+        set device [dict get $sizes {*}$key]
+        set area [expr {[dict get $device units] * [dict get $device w] * [dict get $device l]}]
+        if {$area < $source_area_um2 - 1e-9} {
+            error "sizing: [join $key .]: gate area [format %.4g $area] um2 is\
+                under $source_area_um2 um2"
+        }
     }
+
+    # ota
     set input [dict get $sizes ota input units]
     set bump  [dict get $sizes ota bump units]
     if {$bump != 2 * $input} {
         error "sizing: ota.bump.units: $bump is not twice the input's $input"
     }
 
-    # mimpair
-    foreach name {c1 c2} {
-        set key [list mimpair $name]
+    # Capacitors
+    foreach key {{mimpair c1} {mimpair c2} {apex ct}} {
         set stated [number $sizes [concat $key farads]]
         set drawn [mim_farads [dict get $sizes {*}$key]]
         if {abs($drawn - $stated) > 0.01 * $stated} {

@@ -4,7 +4,7 @@
 # Loads the baseline and gives mim_unit SIDE, which draws the MiM unit and
 # both capacitors' units SIDE um square.
 
-source [file join [file dirname [info script]] .. .. .. design cochlea.tcl]
+source [file join [file dirname [info script]] baseline.tcl]
 
 proc mim_unit {side} {
     global cochlea

@@ -1,0 +1,598 @@
+# ---------------------------------------------------------------------------
+# size.tcl  Sizing of the cascade from its targets and fits
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] cascade.tcl]
+
+namespace eval size {
+    # Limits of the bias network
+    variable tail_least   3e-9
+    variable fluid_least  0.4e-9
+    variable density_most 0.25e-9
+    variable line_least   45e6
+    variable line_share   0.05
+
+    # Linear range: HD3 of the pair's DC transfer at the range
+    variable hd3_level    0.01
+    variable hd3_samples  256
+
+    # Whole-unit ratios
+    variable ratio_tolerance 0.01
+    variable most_units      64
+    variable whole_tolerance 0.01
+
+    # res_xhigh_po of the kit's nominal model: sheet resistance, the length
+    # and width lost at the edges, the narrow-line crowding below 0.69 um and
+    # the head resistance of each end
+    variable sheet_ohms    2000.0
+    variable length_loss   0.0592
+    variable width_loss    0.056
+    variable crowding      {0.0672 0.69}
+    variable head          {188.2 1.41}
+
+    # Cell structure in units: the ota's devices, and the outputs of the
+    # mirrors of the fluid-resistor bias
+    variable ota         {input 1 bump 2 tail 2 load 1}
+    variable mirror      2
+
+    # Keys of the targets and the fit of each device
+    variable numbers {linear_range cap_budget q alpha}
+    variable fits {nfet nfet_01v8 pfet pfet_01v8}
+}
+
+# ---------------------------------------------------------------------------
+# Targets
+# ---------------------------------------------------------------------------
+
+proc size::positive {value} {
+    expr {[ngspice::number $value] && $value > 0}
+}
+
+# Targets of FILE, checked
+proc size::targets {path} {
+    set targets [sizing::read_variable $path targets size]
+    if {[catch {dict size $targets}]} {
+        error "size: $path: the targets are not a dict"
+    }
+    return $targets
+}
+
+# Every target present and in range, refused with one line naming it
+proc size::check_targets {targets} {
+    variable numbers
+    foreach key [concat peaks stages $numbers] {
+        if {![dict exists $targets $key]} {
+            error "size: target $key: missing"
+        }
+    }
+    set peaks [dict get $targets peaks]
+    if {[catch {llength $peaks} count] || $count != 2} {
+        error "size: target peaks: '$peaks' is not two frequencies"
+    }
+    foreach value $peaks {
+        if {![positive $value]} {
+            error "size: target peaks: '$value' is not a positive number"
+        }
+    }
+    lassign $peaks first last
+    if {$first <= $last} {
+        error "size: target peaks: the tap 1 peak $first Hz is not above the\
+            last tap's $last Hz"
+    }
+    set stages [dict get $targets stages]
+    if {![string is integer -strict $stages] || $stages < 2} {
+        error "size: target stages: '$stages' is not a whole number of 2 or more"
+    }
+    foreach key $numbers {
+        if {![positive [dict get $targets $key]]} {
+            error "size: target $key: '[dict get $targets $key]' is not a\
+                positive number"
+        }
+    }
+    foreach key {{mos w} {mos l} {mim w} {mim l} {res w} {res l}} {
+        sizing::number $targets [concat unit $key]
+    }
+    return $targets
+}
+
+# ---------------------------------------------------------------------------
+# Fits
+# ---------------------------------------------------------------------------
+
+# tt fit of DEVICE from FOLDER, for the targets' unit and the kit
+proc size::fit {folder device unit} {
+    set path [file join $folder ${device}_tt.tcl]
+    if {![file exists $path]} {
+        error "size: no fit $path"
+    }
+    if {[catch {fit::load $path} fit]} {
+        error "size: $fit"
+    }
+    foreach {key wanted} [list device $device corner tt kit $ngspice::pdk \
+            w [dict get $unit w] l [dict get $unit l]] {
+        set value [dict get $fit $key]
+        if {$key in {w l} ? $value != $wanted : $value ne $wanted} {
+            error "size: $path: $key '$value' is not the sizing's '$wanted'"
+        }
+    }
+    return $fit
+}
+
+# ---------------------------------------------------------------------------
+# Linear range
+# ---------------------------------------------------------------------------
+
+# HD3 of the bump-linearised pair, Iout/Ib = 2 sinh x/(2 + w + 2 cosh x),
+# for a sine of X peak in units of UT/kappa, W the middle branch ratio
+proc size::pair_hd3 {amplitude ratio} {
+    variable hd3_samples
+    set first 0.0
+    set third 0.0
+    for {set n 0} {$n < $hd3_samples} {incr n} {
+        set phase [expr {2.0 * 3.14159265358979 * $n / $hd3_samples}]
+        set x [expr {$amplitude * cos($phase)}]
+        set y [expr {2.0 * sinh($x) / (2.0 + $ratio + 2.0 * cosh($x))}]
+        set first [expr {$first + $y * cos($phase)}]
+        set third [expr {$third + $y * cos(3.0 * $phase)}]
+    }
+    return [expr {abs($third / $first)}]
+}
+
+# Peak input, in units of UT/kappa, at which the pair reaches the HD3 level
+proc size::pair_range {ratio} {
+    variable hd3_level
+    set low 0.01
+    set high 6.0
+    if {[pair_hd3 $high $ratio] < $hd3_level} {
+        error "size: the pair's HD3 stays under [expr {100 * $hd3_level}]% at\
+            $high UT/kappa"
+    }
+    for {set n 0} {$n < 60} {incr n} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[pair_hd3 $middle $ratio] < $hd3_level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Capacitors
+# ---------------------------------------------------------------------------
+
+# C1 and C2 in whole MiM units from the budget, which holds C1 and C2 of
+# every stage and C_t = Q C1 / sqrt(alpha)
+proc size::capacitors {targets} {
+    variable whole_tolerance
+    dict with targets {}
+    set unit_farads [sizing::mim_farads [dict create w [dict get $unit mim w] \
+        l [dict get $unit mim l] units 1]]
+    set per_unit [expr {$stages * (1.0 + $q * $q) + $q / sqrt($alpha)}]
+    set units [expr {int(floor($cap_budget / ($per_unit * $unit_farads) * (1 + 1e-9)))}]
+    if {$units < 1} {
+        error [format "size: capacitor budget %.4g F is under one MiM unit of %.4g F\
+            per capacitor (%.4g F in all)" $cap_budget $unit_farads \
+            [expr {$per_unit * $unit_farads}]]
+    }
+    set c2_units [expr {$q * $q * $units}]
+    set whole [expr {round($c2_units)}]
+    if {abs($c2_units - $whole) > $whole_tolerance * $c2_units} {
+        error [format "size: C2 = Q^2 C1 is %.4g MiM units, a ratio that is not\
+            whole units" $c2_units]
+    }
+    return [list $units $whole]
+}
+
+# C_t as the least count of equal square plates no wider than the kit
+# allows, each side on the 10 nm grid
+proc size::apex_capacitor {farads} {
+    lassign $sizing::mim_side_um least most
+    set plate_most [sizing::mim_farads [dict create w $most l $most units 1]]
+    set plates [expr {int(ceil($farads / $plate_most))}]
+    set area [expr {$farads / $plates / $sizing::mim_farads_um2}]
+    set side [expr {round((sqrt($area) - $sizing::mim_grow_um) * 100.0) / 100.0}]
+    if {$side < $least} {
+        error [format "size: C_t plate side %.2f um is under the kit's %.2f um" $side $least]
+    }
+    set device [dict create model cap_mim_m3_1 w $side l $side units $plates]
+    dict set device farads [format %.6g [sizing::mim_farads $device]]
+    return $device
+}
+
+# ---------------------------------------------------------------------------
+# End resonances
+# ---------------------------------------------------------------------------
+
+# Band of the peak search around the targets
+proc size::band {peaks} {
+    lassign $peaks first last
+    return [list [expr {$last / 10.0}] [expr {$first * 10.0}]]
+}
+
+# f0 of the first and last stage that put the first and last velocity
+# peaks on the targets
+proc size::ends {targets c1 ct alpha} {
+    dict with targets {}
+    lassign $peaks want_first want_last
+    lassign [band $peaks] low high
+    set first [expr {$want_first * 1.6}]
+    set last  [expr {$want_last * 2.4}]
+    for {set run 0} {$run < $cascade::most_runs} {incr run} {
+        set model [cascade::ladder $first $last $stages $q $alpha $c1 $ct]
+        lassign [cascade::peaks $model [list 0 [expr {$stages - 1}]] $low $high] \
+            got_first got_last
+        set error_first [expr {$want_first / $got_first}]
+        set error_last  [expr {$want_last / $got_last}]
+        if {abs($error_first - 1) < $cascade::match && abs($error_last - 1) < $cascade::match} {
+            return [list $first $last]
+        }
+        set first [expr {$first * $error_first}]
+        set last  [expr {$last * $error_last}]
+    }
+    error "size: the end resonances did not settle in $cascade::most_runs runs"
+}
+
+# ---------------------------------------------------------------------------
+# Fluid resistor
+# ---------------------------------------------------------------------------
+
+# Least parallel units of the bias device SB and the resistor SR with
+# SB/SR within tolerance of RATIO and SB at least LEAST
+proc size::ratio {ratio least name} {
+    variable ratio_tolerance
+    variable most_units
+    for {set resistor 1} {$resistor <= $most_units} {incr resistor} {
+        set bias [expr {round($ratio * $resistor)}]
+        if {$bias < $least} {
+            continue
+        }
+        if {abs(double($bias) / $resistor - $ratio) <= $ratio_tolerance * $ratio} {
+            return [list $bias $resistor]
+        }
+    }
+    error [format "size: %s Sb/Sr = %.4g is not whole units within %g%% in %d\
+        resistor units" $name $ratio [expr {100 * $ratio_tolerance}] $most_units]
+}
+
+# Units of the pfet mirror's diode. The sink copies the tail, and each
+# mirror output of a few units carries the tail over the diode's count, so
+# the diode takes the most units that keep the least stage at the floor.
+proc size::mirror_diode {least_tail} {
+    variable fluid_least
+    variable mirror
+    set units [expr {int(floor($mirror * $least_tail / $fluid_least * (1 + 1e-9)))}]
+    return [expr {max($mirror, $units)}]
+}
+
+# Fluid-resistor bias over the tail current
+proc size::share {cres} {
+    expr {double([dict get $cres mirror_n units]) / [dict get $cres mirror_d units]}
+}
+
+# ---------------------------------------------------------------------------
+# Stages
+# ---------------------------------------------------------------------------
+
+# Stage list of the ladder: f0, g, tail and R of each stage
+proc size::stage_list {model fits} {
+    set nfet [dict get $fits nfet]
+    set slope [expr {[dict get $nfet ut] / [dict get $nfet kappa]}]
+    set stages {}
+    set k 0
+    foreach section [dict get $model sections] {
+        incr k
+        set g [dict get $section g1]
+        lappend stages [dict create stage $k f0 [dict get $section f0] g $g \
+            ib [expr {3.0 * $g * $slope}] r [dict get $section r]]
+    }
+    return $stages
+}
+
+# Fluid-resistor bias of every stage, with its density in the bias devices
+proc size::add_bias {stages cres} {
+    set share [share $cres]
+    set result {}
+    foreach stage $stages {
+        set fluid [expr {$share * [dict get $stage ib]}]
+        dict set stage fluid $fluid
+        dict set stage density_n [expr {$fluid / [dict get $cres bias_n units]}]
+        dict set stage density_p [expr {$fluid / [dict get $cres bias_p units]}]
+        lappend result $stage
+    }
+    return $result
+}
+
+# Stage that gives the least or greatest value of KEY, with the value
+proc size::extreme {stages key sense} {
+    set found ""
+    foreach stage $stages {
+        set value [dict get $stage $key]
+        if {$found eq "" || ($sense eq "least" ? $value < $best : $value > $best)} {
+            set found [dict get $stage stage]
+            set best $value
+        }
+    }
+    return [list $found $best]
+}
+
+# Limits of the bias currents on every stage, one line naming the first
+# broken
+proc size::check_stages {stages} {
+    variable tail_least
+    variable fluid_least
+    variable density_most
+    lassign [extreme $stages ib least] stage value
+    if {$value < $tail_least} {
+        error [format "size: tail current %.3g nA at stage %d is under %.3g nA" \
+            [expr {$value * 1e9}] $stage [expr {$tail_least * 1e9}]]
+    }
+    lassign [extreme $stages fluid least] stage value
+    if {$value < $fluid_least} {
+        error [format "size: fluid-resistor bias current %.3g nA at stage %d is\
+            under %.3g nA" [expr {$value * 1e9}] $stage [expr {$fluid_least * 1e9}]]
+    }
+    foreach key {density_n density_p} device {nfet pfet} {
+        lassign [extreme $stages $key greatest] stage value
+        if {$value > $density_most} {
+            error [format "size: %s bias current density %.3g nA per unit W/L at\
+                stage %d is over %.3g nA" $device [expr {$value * 1e9}] $stage \
+                [expr {$density_most * 1e9}]]
+        }
+    }
+    return $stages
+}
+
+# ---------------------------------------------------------------------------
+# Bias line
+# ---------------------------------------------------------------------------
+
+# Nominal resistance of one res_xhigh_po of drawn W and L, in ohms, by the
+# kit's model: the body over its effective width and the two heads
+proc size::resistor_ohms {w l} {
+    variable sheet_ohms
+    variable length_loss
+    variable width_loss
+    variable crowding
+    variable head
+    lassign $crowding crowd narrow
+    lassign $head head_ohms head_width
+    set width [expr {$w - $width_loss - $crowd * max($narrow - $w, 0.0)}]
+    if {$width <= 0} {
+        error "size: res_xhigh_po of $w um has no effective width"
+    }
+    set body [expr {$sheet_ohms * ($l - $length_loss) / $width}]
+    return [expr {$body + 2.0 * $head_ohms / ($width + $head_width)}]
+}
+
+# Segments of whole resistor units, end diodes of whole MOS units and the
+# reference currents with the line current added at the top and taken off
+# at the bottom
+proc size::line {stages targets fits} {
+    variable line_least
+    variable line_share
+    variable ota
+    set nfet [dict get $fits nfet]
+    set slope [expr {[dict get $nfet ut] / [dict get $nfet kappa]}]
+    set unit [dict get $targets unit]
+    set count [expr {[llength $stages] - 1}]
+
+    set unit_squares [expr {[dict get $unit res l] / [dict get $unit res w]}]
+    set unit_ohms [resistor_ohms [dict get $unit res w] [dict get $unit res l]]
+    set units [expr {int(ceil($line_least / $count / $unit_ohms - 1e-9))}]
+    set squares [expr {$units * $unit_squares}]
+    set ohms [expr {$count * $units * $unit_ohms}]
+
+    set first [dict get [lindex $stages 0] ib]
+    set last  [dict get [lindex $stages end] ib]
+    set volts [expr {$slope * log($first / $last)}]
+    set amps [expr {$volts / $ohms}]
+
+    # A unit of the tail's device carries the tail over its unit count
+    set tail [dict get $ota tail]
+    set mos_w [dict get $unit mos w]
+    set mos_l [dict get $unit mos l]
+    set result [dict create]
+    foreach end {hi lo} ib [list $first $last] {
+        set per_unit [expr {$ib / $tail}]
+        set diode [expr {max($tail, int(ceil($amps / ($line_share * $per_unit) - 1e-9)))}]
+        dict set result diode_$end [dict create model nfet_01v8 w $mos_w l $mos_l units $diode]
+        set amps_diode($end) [expr {$diode * $per_unit}]
+        dict set result vb_$end [format %.4g [expr {$slope * log($per_unit \
+            / ([dict get $nfet i0] * $mos_w / $mos_l))}]]
+    }
+    dict set result segment [dict create model res_xhigh_po_0p35 \
+        w [dict get $unit res w] l [dict get $unit res l] units $units]
+    dict set result segment_squares [format %.6g $squares]
+    dict set result segment_ohms [format %.6g [expr {$units * $unit_ohms}]]
+    dict set result line_ohms [format %.6g $ohms]
+    dict set result line_volts [format %.6g $volts]
+    dict set result line_amps [format %.6g $amps]
+    dict set result diode_hi_amps [format %.6g $amps_diode(hi)]
+    dict set result diode_lo_amps [format %.6g $amps_diode(lo)]
+    dict set result iref_hi [format %.6g [expr {$amps_diode(hi) + $amps}]]
+    dict set result iref_lo [format %.6g [expr {$amps_diode(lo) - $amps}]]
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+
+proc size::mos {model unit units} {
+    return [dict create model $model w [dict get $unit mos w] l [dict get $unit mos l] \
+        units $units]
+}
+
+# Sizing dictionary of TARGETS with the tt fits of FOLDER
+proc size::run {targets folder} {
+    variable ota
+    variable mirror
+    variable fits
+    check_targets $targets
+    ngspice::models tt
+    set unit [dict get $targets unit]
+    foreach key {stages linear_range cap_budget q alpha} {
+        set $key [dict get $targets $key]
+    }
+
+    set fit [dict create]
+    foreach {key device} $fits {
+        dict set fit $key [fit $folder $device [dict get $unit mos]]
+    }
+    set nfet [dict get $fit nfet]
+    set pfet [dict get $fit pfet]
+    set slope [expr {[dict get $nfet ut] / [dict get $nfet kappa]}]
+
+    # Linear range of the pair by the fit
+    set ratio [expr {double([dict get $ota bump]) / [dict get $ota input]}]
+    set range [expr {[pair_range $ratio] * $slope}]
+    if {$linear_range > $range} {
+        error [format "size: linear range %.4g mV is over the %.4g mV that the\
+            bump-linearised pair gives at %g%% HD3 by the fit" \
+            [expr {$linear_range * 1e3}] [expr {$range * 1e3}] [expr {100 * $size::hd3_level}]]
+    }
+
+    # Capacitors
+    lassign [capacitors $targets] c1_units c2_units
+    set mim [dict create model cap_mim_m3_1 w [dict get $unit mim w] l [dict get $unit mim l]]
+    set c1_device [dict merge $mim [dict create units $c1_units]]
+    set c2_device [dict merge $mim [dict create units $c2_units]]
+    set c1 [sizing::mim_farads $c1_device]
+    set c2 [sizing::mim_farads $c2_device]
+    dict set c1_device farads [format %.6g $c1]
+    dict set c2_device farads [format %.6g $c2]
+
+    # First pass at the target alpha gives the currents of the fluid resistor
+    set ct_wanted [expr {sqrt($c1 * $c2 / $alpha)}]
+    lassign [ends $targets $c1 $ct_wanted $alpha] first last
+    set model [cascade::ladder $first $last $stages $q $alpha $c1 $ct_wanted]
+    set rough [stage_list $model $fit]
+
+    set diode [mirror_diode [lindex [extreme $rough ib least] 1]]
+    set share [expr {double($mirror) / $diode}]
+    set fluid_most [expr {$share * [lindex [extreme $rough ib greatest] 1]}]
+    set unit_ratio [expr {[dict get $unit mos w] / [dict get $unit mos l]}]
+    set bias_least [expr {int(ceil($fluid_most / ($size::density_most * $unit_ratio) - 1e-9))}]
+    set want_n [expr {6.0 * $alpha * $share / [dict get $nfet kappa]}]
+    set want_p [expr {$want_n * [dict get $nfet ut] / [dict get $pfet ut]}]
+    lassign [ratio $want_n $bias_least nfet] bias_n resistor_n
+    lassign [ratio $want_p $bias_least pfet] bias_p resistor_p
+
+    # Realised alpha of the whole-unit ratios, the same at every stage
+    set ohms_n [expr {double($bias_n) / $resistor_n * [dict get $nfet ut]}]
+    set ohms_p [expr {double($bias_p) / $resistor_p * [dict get $pfet ut]}]
+    set alpha_real [expr {$ohms_n * $ohms_p / ($ohms_n + $ohms_p) / $share \
+        * [dict get $nfet kappa] / (3.0 * [dict get $nfet ut])}]
+
+    # Second pass at the realised alpha and C_t
+    set ct_device [apex_capacitor [expr {sqrt($c1 * $c2 / $alpha_real)}]]
+    set ct [dict get $ct_device farads]
+    lassign [ends $targets $c1 $ct $alpha_real] first last
+    set model [cascade::ladder $first $last $stages $q $alpha_real $c1 $ct]
+    set peaks [cascade::all_peaks $model {*}[band [dict get $targets peaks]]]
+
+    set cres [dict create \
+        res_n    [mos nfet_01v8 $unit $resistor_n] \
+        res_p    [mos pfet_01v8 $unit $resistor_p] \
+        bias_n   [mos nfet_01v8 $unit $bias_n] \
+        bias_p   [mos pfet_01v8 $unit $bias_p] \
+        sink     [mos nfet_01v8 $unit [dict get $ota tail]] \
+        mirror_d [mos pfet_01v8 $unit $diode] \
+        mirror_n [mos pfet_01v8 $unit $mirror] \
+        mirror_p [mos pfet_01v8 $unit $mirror] \
+        down_d   [mos nfet_01v8 $unit $mirror] \
+        down_o   [mos nfet_01v8 $unit $mirror]]
+
+    set stages_list [check_stages [add_bias [stage_list $model $fit] $cres]]
+    set bias [line $stages_list $targets $fit]
+
+    # Stage table, rounded for the file
+    set table {}
+    foreach stage $stages_list peak $peaks {
+        set fluid [dict get $stage fluid]
+        set rn [expr {$ohms_n / $fluid}]
+        set rp [expr {$ohms_p / $fluid}]
+        set row [dict create stage [dict get $stage stage]]
+        foreach {key value} [list f0 [dict get $stage f0] peak $peak g [dict get $stage g] \
+                ib [dict get $stage ib] r [dict get $stage r] fluid $fluid \
+                density_n [dict get $stage density_n] density_p [dict get $stage density_p] \
+                rn $rn rp $rp] {
+            dict set row $key [format %.6g $value]
+        }
+        lappend table $row
+    }
+
+    set sizes [dict create \
+        targets [dict create peaks [dict get $targets peaks] stages $stages linear_range $linear_range \
+            cap_budget $cap_budget q $q alpha $alpha] \
+        fits [dict create nfet [dict filter $nfet key kappa i0 ut corner] \
+            pfet [dict filter $pfet key kappa i0 ut corner]] \
+        unit [dict create mos [dict get $unit mos] mim [dict get $unit mim] \
+            res [dict get $unit res]] \
+        ota [dict create \
+            input [mos nfet_01v8 $unit [dict get $ota input]] \
+            bump  [mos nfet_01v8 $unit [dict get $ota bump]] \
+            tail  [mos nfet_01v8 $unit [dict get $ota tail]] \
+            load  [mos pfet_01v8 $unit [dict get $ota load]]] \
+        mimpair [dict create c1 $c1_device c2 $c2_device] \
+        cres $cres \
+        biasseg [dict create resistor [dict get $bias segment] \
+            squares [dict get $bias segment_squares] ohms [dict get $bias segment_ohms]] \
+        apex [dict create ct $ct_device rt [dict get [lindex $table end] r]] \
+        bias [dict create \
+            diode_hi [dict get $bias diode_hi] diode_lo [dict get $bias diode_lo] \
+            iref_hi [dict get $bias iref_hi] iref_lo [dict get $bias iref_lo] \
+            diode_hi_amps [dict get $bias diode_hi_amps] \
+            diode_lo_amps [dict get $bias diode_lo_amps] \
+            line_ohms [dict get $bias line_ohms] line_volts [dict get $bias line_volts] \
+            line_amps [dict get $bias line_amps] \
+            vb_first [dict get $bias vb_hi] vb_last [dict get $bias vb_lo]] \
+        figures [dict create \
+            pair_range_v [format %.4g $range] alpha_real [format %.5g $alpha_real] \
+            ratio_n [format %.5g $want_n] ratio_p [format %.5g $want_p] \
+            f0_first [format %.6g $first] f0_last [format %.6g $last]] \
+        stages $table]
+    sizing::check $sizes
+    return $sizes
+}
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+# One line a stage, for other tools to read
+proc size::stage_lines {sizes} {
+    set lines {}
+    foreach stage [dict get $sizes stages] {
+        lappend lines [format "stage %d f0_hz %.5g peak_hz %.5g g_ns %.4g ib_na %.4g r_mohm %.4g" \
+            [dict get $stage stage] [dict get $stage f0] [dict get $stage peak] \
+            [expr {[dict get $stage g] * 1e9}] [expr {[dict get $stage ib] * 1e9}] \
+            [expr {[dict get $stage r] * 1e-6}]]
+    }
+    return $lines
+}
+
+# Write SIZES to PATH in one rename, so a refusal leaves no file
+proc size::write {path sizes command} {
+    set lines [list "# [file tail $path] written by wranel: $command" "set cochlea \{"]
+    dict for {key value} $sizes {
+        if {$key eq "stages"} {
+            lappend lines "    stages \{"
+            foreach stage $value {
+                lappend lines "        [list $stage]"
+            }
+            lappend lines "    \}"
+            continue
+        }
+        lappend lines "    $key \{"
+        dict for {name entry} $value {
+            lappend lines [format "        %-14s %s" $name [list $entry]]
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    return [sizing::replace $path "[join $lines \n]\n"]
+}

@@ -1,0 +1,409 @@
+# ---------------------------------------------------------------------------
+# size.test  Cascade sizing, its limits and its hand calculations
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib wranel size.tcl]
+set program     [file join $root bin wranel]
+set fit_folder  [file join $root tests cases fit]
+set size_cases  [file join $root tests cases size]
+set size_runs   [makeDirectory size]
+set base_targets [size::targets [file join $root design cochlea.tcl]]
+set base_sizes   [size::run $base_targets $fit_folder]
+
+# Exit code, output and error lines of bin/wranel size ARGS
+proc size_command {args} {
+    set output [file join $::size_runs wranel.out]
+    set errors [file join $::size_runs wranel.err]
+    set code [catch {exec [info nameofexecutable] $::program size {*}$args \
+        > $output 2> $errors}]
+    set text {}
+    foreach path [list $output $errors] {
+        set channel [open $path]
+        lappend text [string trimright [read $channel] \n]
+        close $channel
+    }
+    return [list $code {*}$text]
+}
+
+# A refusal on the command line: exit 1, one error line, no file written
+proc size_refused {args} {
+    set out [file join $::size_runs refused.tcl]
+    file delete $out $out.partial
+    lassign [size_command {*}$args --out $out] code output errors
+    list $code [llength [split $errors \n]] [file exists $out] \
+        [file exists $out.partial] $errors
+}
+
+# Sizing of the baseline targets with KEY set to VALUE, or the refusal
+proc size_with {key value {folder ""}} {
+    set targets $::base_targets
+    if {$value eq "-unset"} {
+        dict unset targets {*}$key
+    } else {
+        dict set targets {*}$key $value
+    }
+    if {$folder eq ""} {
+        set folder $::fit_folder
+    }
+    if {[catch {size::run $targets $folder} message]} {
+        return $message
+    }
+    return accepted
+}
+
+# Stage list of one key, VALUES in stage order, other keys at safe values
+proc stage_list {key values} {
+    set stages {}
+    set k 0
+    foreach value $values {
+        incr k
+        set stage [dict create stage $k ib 10e-9 fluid 1e-9 density_n 0.1e-9 density_p 0.1e-9]
+        dict set stage $key $value
+        lappend stages $stage
+    }
+    return $stages
+}
+
+proc stage_check {key values} {
+    if {[catch {size::check_stages [stage_list $key $values]} message]} {
+        return $message
+    }
+    return accepted
+}
+
+proc within {value reference fraction} {
+    expr {abs($value - $reference) <= $fraction * abs($reference)}
+}
+
+proc stage_value {sizes stage key} {
+    dict get [lindex [dict get $sizes stages] [expr {$stage - 1}]] $key
+}
+
+customMatch oneline {apply {{pattern message} {
+    expr {[string first \n $message] < 0 && [string match $pattern $message]}
+}}}
+
+# ---------------------------------------------------------------------------
+# Baseline
+# ---------------------------------------------------------------------------
+
+test size-baseline-file {the committed baseline sizing is what wranel writes now} -body {
+    set committed [file join $root tests cases sizing baseline.tcl]
+    set fresh [file join $size_runs baseline.tcl]
+    size::write $fresh $base_sizes "bin/wranel size --out tests/cases/sizing/baseline.tcl"
+    set text {}
+    foreach path [list $committed $fresh] {
+        set channel [open $path]
+        lappend text [lrange [split [read $channel] \n] 1 end]
+        close $channel
+    }
+    expr {[lindex $text 0] eq [lindex $text 1]}
+} -result 1
+
+test size-stage-lines {one line a stage in the readable form} -body {
+    set lines [size::stage_lines $base_sizes]
+    set good 0
+    foreach line $lines {
+        incr good [regexp {^stage \d+ f0_hz \S+ peak_hz \S+ g_ns \S+ ib_na \S+ r_mohm \S+$} $line]
+    }
+    list [llength $lines] $good
+} -result {16 16}
+
+test size-peaks-on-target {tap 1 and tap 16 peaks within 1% of 7.9 kHz and 470 Hz} -body {
+    list [within [stage_value $base_sizes 1 peak] 7900 0.01] \
+        [within [stage_value $base_sizes 16 peak] 470 0.01]
+} -result {1 1}
+
+test size-f0-geometric {f0 falls by one ratio from stage to stage} -body {
+    set stages [dict get $base_sizes stages]
+    set ratio [expr {[dict get [lindex $stages 1] f0] / [dict get [lindex $stages 0] f0]}]
+    set worst 0.0
+    for {set k 1} {$k < 16} {incr k} {
+        set step [expr {[dict get [lindex $stages $k] f0] / [dict get [lindex $stages $k-1] f0]}]
+        set worst [expr {max($worst, abs($step / $ratio - 1))}]
+    }
+    expr {$worst < 1e-4}
+} -result 1
+
+# ---------------------------------------------------------------------------
+# Hand calculation of stage 1 and stage 16
+# ---------------------------------------------------------------------------
+# Fit at tt: kappa 0.79463, UT 28.974 mV (nfet), UT 26.829 mV (pfet), so
+# UT/kappa = 36.462 mV.
+# C1 = 4 units x 2 fF/um2 x (22.21 + 0.15 um)^2 = 3.99976 pF.
+# Stage 1 at f0 = 12989 Hz:
+#   g  = 2 pi 12989 x 3.99976e-12              = 326.43 nS
+#   Ib = 3 g UT/kappa = 3 x 326.43n x 0.036462 = 35.707 nA
+#   R  = alpha/g = 3/326.43n                   = 9.1903 MOhm
+# Stage 16 at f0 = 1143.65 Hz:
+#   g  = 2 pi 1143.65 x 3.99976e-12            = 28.742 nS
+#   Ib = 3 x 28.742n x 0.036462                = 3.1440 nA
+#   R  = 3/28.742n                             = 104.38 MOhm
+# Fluid-resistor bias: the sink copies the tail, and the pfet mirror's
+# diode of 15 units against outputs of 2 passes Ib x 2/15, 4.7609 nA at
+# stage 1 and 0.41920 nA at stage 16 (15 is the most units that keep stage
+# 16 at 0.4 nA: 2 x 3.1440/0.4 = 15.7).
+# Sb/Sr = Rn Ib,n/UT with Rn = 2R: 6 alpha (2/15)/kappa = 3.0203 for the
+# nfet, 3.0203 x 28.974/26.829 = 3.2617 for the pfet.
+# Bias line: one res_xhigh_po unit, W/L = 0.35/52.5, has an effective width
+# of 0.35 - 0.056 - 0.0672 x (0.69 - 0.35) = 0.27115 um, a body of
+# 2000 x (52.5 - 0.0592)/0.27115 = 386.80 kOhm and two heads of
+# 188.2/(0.27115 + 1.41) = 111.95 Ohm, 387.02 kOhm in all. A segment of at
+# least 45/15 = 3 MOhm takes 8 units, 3.0962 MOhm and 1200 squares, and the
+# line is 46.443 MOhm. Across it (UT/kappa) ln(35.707/3.1440) =
+# 0.036462 x 2.4299 = 88.597 mV, so the line carries 1.9077 nA.
+
+test size-hand-stage1 {stage 1 Ib and R against the hand calculation within 1%} -body {
+    list [within [stage_value $base_sizes 1 ib] 35.707e-9 0.01] \
+        [within [stage_value $base_sizes 1 r] 9.1903e6 0.01] \
+        [within [stage_value $base_sizes 1 fluid] 4.7609e-9 0.01]
+} -result {1 1 1}
+
+test size-hand-stage16 {stage 16 Ib and R against the hand calculation within 1%} -body {
+    list [within [stage_value $base_sizes 16 ib] 3.1440e-9 0.01] \
+        [within [stage_value $base_sizes 16 r] 104.38e6 0.01] \
+        [within [stage_value $base_sizes 16 fluid] 0.41920e-9 0.01]
+} -result {1 1 1}
+
+test size-hand-ratio {whole-unit Sb/Sr against the hand calculation within 1%} -body {
+    set cres [dict get $base_sizes cres]
+    list [within [expr {double([dict get $cres bias_n units]) / [dict get $cres res_n units]}] 3.0203 0.01] \
+        [within [expr {double([dict get $cres bias_p units]) / [dict get $cres res_p units]}] 3.2617 0.01] \
+        [dict get $cres mirror_d units]
+} -result {1 1 15}
+
+test size-hand-line {bias-line resistance and current against the hand calculation within 1%} -body {
+    set bias [dict get $base_sizes bias]
+    list [within [size::resistor_ohms 0.35 52.5] 387.02e3 0.001] \
+        [within [dict get $bias line_ohms] 46.443e6 0.01] \
+        [within [dict get $bias line_volts] 88.597e-3 0.01] \
+        [within [dict get $bias line_amps] 1.9077e-9 0.01] \
+        [dict get $base_sizes biasseg squares] \
+        [dict get $base_sizes biasseg resistor units]
+} -result {1 1 1 1 1200 8}
+
+test size-hand-references {IREF_HI gains and IREF_LO loses the line current} -body {
+    set bias [dict get $base_sizes bias]
+    list [within [dict get $bias iref_hi] [expr {[dict get $bias diode_hi_amps] + 1.9077e-9}] 0.001] \
+        [within [dict get $bias iref_lo] [expr {[dict get $bias diode_lo_amps] - 1.9077e-9}] 0.001] \
+        [expr {[dict get $bias line_amps] <= 0.05 * [dict get $bias diode_hi_amps]}] \
+        [expr {[dict get $bias line_amps] <= 0.05 * [dict get $bias diode_lo_amps]}]
+} -result {1 1 1 1}
+
+# ---------------------------------------------------------------------------
+# Cascade model against the study
+# ---------------------------------------------------------------------------
+
+test size-model-fixture {model peaks of taps 1, 8 and 16 within 2% of ideal_ladder.py} -body {
+    set channel [open [file join $root tests fixtures ideal_ladder_baseline.txt]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^# Printout of: .* --first (\S+) --last (\S+)$} $text - first last]
+            || ![regexp -line {^peak Hz\s+(.*)$} $text - study]} {
+        error "fixture without its command or its peaks"
+    }
+    set model [cascade::ladder $first $last 16 1.0 3.0 4e-12]
+    set peaks [cascade::peaks $model {0 7 15} 20 40000]
+    lmap index {0 7 15} peak $peaks {
+        within $peak [lindex $study $index] 0.02
+    }
+} -result {1 1 1}
+
+# Least of 100 (f_k/f_(k+1) - 1) over the model's peaks
+proc least_step {model} {
+    set peaks [cascade::all_peaks $model 20 40000]
+    set least Inf
+    for {set k 0} {$k < [llength $peaks] - 1} {incr k} {
+        set least [expr {min($least, 100 * ([lindex $peaks $k] / [lindex $peaks $k+1] - 1))}]
+    }
+    return [format %.1f $least]
+}
+
+test size-apex-whole-units {C_t of two whole units would cut the least peak step} -body {
+    list [least_step [cascade::ladder 12989 1143.65 16 1.0 3.0 4e-12]] \
+        [least_step [cascade::ladder 12989 1143.65 16 1.0 3.0 4e-12 2e-12]]
+} -result {5.8 3.9}
+
+# ---------------------------------------------------------------------------
+# Limits
+# ---------------------------------------------------------------------------
+
+test size-tail-past {a last peak that puts the tail just under 3 nA is refused} -body {
+    size_refused --peaks 7900,451
+} -match glob -result {1 1 0 0 {wranel: size: tail current 2.99 nA at stage 16 is under 3 nA}}
+
+test size-tail-inside {a last peak that puts the tail just over 3 nA passes} -body {
+    lassign [size_command --peaks 7900,452 --out [file join $size_runs tail.tcl]] code output
+    list $code [regexp {stage 16 f0_hz \S+ peak_hz \S+ g_ns \S+ ib_na 3.00\d} $output]
+} -result {0 1}
+
+test size-tail-least-first {the least tail is found first in the list} -body {
+    stage_check ib {2.99e-9 3.2e-9}
+} -match oneline -result {size: tail current 2.99 nA at stage 1 is under 3 nA}
+
+test size-tail-least-last {the least tail is found last in the list} -body {
+    stage_check ib {3.2e-9 2.99e-9}
+} -match oneline -result {size: tail current 2.99 nA at stage 2 is under 3 nA}
+
+test size-tail-inside-orders {tails just over 3 nA pass in both orders} -body {
+    list [stage_check ib {3.01e-9 3.2e-9}] [stage_check ib {3.2e-9 3.01e-9}]
+} -result {accepted accepted}
+
+test size-fluid-least-first {fluid bias just under 0.4 nA, first} -body {
+    stage_check fluid {0.399e-9 0.5e-9}
+} -match oneline -result {size: fluid-resistor bias current 0.399 nA at stage 1 is under 0.4 nA}
+
+test size-fluid-least-last {fluid bias just under 0.4 nA, last} -body {
+    stage_check fluid {0.5e-9 0.399e-9}
+} -match oneline -result {size: fluid-resistor bias current 0.399 nA at stage 2 is under 0.4 nA}
+
+test size-fluid-inside {fluid bias just over 0.4 nA passes in both orders} -body {
+    list [stage_check fluid {0.401e-9 0.5e-9}] [stage_check fluid {0.5e-9 0.401e-9}]
+} -result {accepted accepted}
+
+test size-density-greatest-first {nfet density just over 0.25 nA, first} -body {
+    stage_check density_n {0.251e-9 0.2e-9}
+} -match oneline -result {size: nfet bias current density 0.251 nA per unit W/L at stage 1 is over 0.25 nA}
+
+test size-density-greatest-last {pfet density just over 0.25 nA, last} -body {
+    stage_check density_p {0.2e-9 0.251e-9}
+} -match oneline -result {size: pfet bias current density 0.251 nA per unit W/L at stage 2 is over 0.25 nA}
+
+test size-density-inside {density just under 0.25 nA passes in both orders} -body {
+    list [stage_check density_n {0.249e-9 0.2e-9}] [stage_check density_p {0.2e-9 0.249e-9}]
+} -result {accepted accepted}
+
+test size-density-baseline {the baseline's greatest density is at stage 1 and within the limit} -body {
+    lassign [size::extreme [dict get $base_sizes stages] density_n greatest] stage value
+    list $stage [expr {$value <= 0.25e-9}]
+} -result {1 1}
+
+test size-ratio-least-bias {Sb/Sr takes the least units that meet the density} -body {
+    list [size::ratio 3.0203 20 nfet] [size::ratio 3.0203 22 nfet]
+} -result {{21 7} {24 8}}
+
+test size-mirror-diode {the mirror's diode takes the most units that keep the floor} -body {
+    list [size::mirror_diode 3.1440e-9] [size::mirror_diode 3.0e-9] [size::mirror_diode 0.1e-9]
+} -result {15 15 2}
+
+test size-ratio-not-whole {a ratio not made within 1% in 64 units is refused} -body {
+    size::ratio 1.0 70 nfet
+} -returnCodes error -match oneline -result {size: nfet Sb/Sr = 1 is not whole units within 1% in 64 resistor units}
+
+test size-c2-not-whole {C2 = Q^2 C1 just over 1% off whole units is refused} -body {
+    size::capacitors [dict replace $base_targets q [expr {sqrt(5.055 / 4)}] cap_budget 150e-12]
+} -returnCodes error -match oneline -result {size: C2 = Q^2 C1 is 5.055 MiM units, a ratio that is not whole units}
+
+test size-c2-inside {C2 = Q^2 C1 just under 1% off whole units passes} -body {
+    size::capacitors [dict replace $base_targets q [expr {sqrt(5.045 / 4)}] cap_budget 150e-12]
+} -result {4 5}
+
+test size-budget-past {a budget just under one MiM unit a capacitor is refused} -body {
+    size_refused --cap-budget 32.5e-12
+} -match glob -result {1 1 0 0 {wranel: size: capacitor budget 3.25e-11 F is under one MiM unit*}}
+
+test size-budget-inside {a budget just over one MiM unit a capacitor gives one unit} -body {
+    size::capacitors [dict replace $base_targets cap_budget 32.6e-12]
+} -result {1 1}
+
+test size-linear-range-past {a linear range just over the pair's is refused} -body {
+    size_refused --linear-range 0.0614
+} -match glob -result {1 1 0 0 {wranel: size: linear range 61.4 mV is over the 61.37 mV *}}
+
+test size-linear-range-inside {a linear range just under the pair's passes} -body {
+    lindex [size_command --linear-range 0.0613 --out [file join $size_runs range.tcl]] 0
+} -result 0
+
+test size-pair-hd3 {the pair's HD3 is 1% at its range and X^4/576 when small} -body {
+    set range [size::pair_range 2.0]
+    list [within [size::pair_hd3 $range 2.0] 0.01 1e-6] \
+        [within [size::pair_hd3 0.3 2.0] [expr {0.3 ** 4 / 576}] 0.02]
+} -result {1 1}
+
+test size-peaks-equal {equal tap 1 and tap 16 peaks are refused} -body {
+    size_with peaks {470 470}
+} -match oneline -result {size: target peaks: the tap 1 peak 470 Hz is not above the last tap's 470 Hz}
+
+test size-peaks-reversed {reversed peaks are refused on the command line} -body {
+    size_refused --peaks 470,7900
+} -match glob -result {1 1 0 0 {wranel: size: target peaks: the tap 1 peak 470 Hz is not above*}}
+
+test size-peaks-inside {a tap 1 peak just above the last passes the target check} -body {
+    dict get [size::check_targets [dict replace $base_targets peaks {471 470}]] peaks
+} -result {471 470}
+
+# ---------------------------------------------------------------------------
+# Targets and fits
+# ---------------------------------------------------------------------------
+
+test size-target-missing {each missing target is refused by name} -body {
+    lmap key {peaks stages linear_range cap_budget q alpha} {
+        size_with $key -unset
+    }
+} -result {{size: target peaks: missing} {size: target stages: missing} {size: target linear_range: missing} {size: target cap_budget: missing} {size: target q: missing} {size: target alpha: missing}}
+
+test size-target-non-numeric {a target with a unit suffix is refused} -body {
+    size_with linear_range 29.2mV
+} -match oneline -result {size: target linear_range: '29.2mV' is not a positive number}
+
+test size-target-stages {a fractional stage count is refused} -body {
+    size_with stages 16.5
+} -match oneline -result {size: target stages: '16.5' is not a whole number of 2 or more}
+
+test size-target-one-peak {a single peak is refused} -body {
+    size_with peaks 7900
+} -match oneline -result {size: target peaks: '7900' is not two frequencies}
+
+test size-target-unit {a missing unit size is refused} -body {
+    size_with {unit mos l} -unset
+} -match oneline -result {sizing: unit.mos.l: missing}
+
+test size-targets-garbled {a garbled targets file is refused} -body {
+    size_refused --targets [file join $size_cases garbled_targets.tcl]
+} -match glob -result {1 1 0 0 {wranel: size: */garbled_targets.tcl: missing close-brace}}
+
+test size-fit-missing {a missing pfet fit is refused} -body {
+    set folder [makeDirectory size_fit_missing]
+    file copy -force [file join $fit_folder nfet_01v8_tt.tcl] $folder
+    size_with peaks {7900 470} $folder
+} -match glob -result {size: no fit */pfet_01v8_tt.tcl}
+
+test size-fit-garbled {a garbled nfet fit is refused} -body {
+    set folder [makeDirectory size_fit_garbled]
+    file copy -force [file join $fit_folder pfet_01v8_tt.tcl] $folder
+    file copy -force [file join $size_cases garbled_fit.tcl] [file join $folder nfet_01v8_tt.tcl]
+    size_with peaks {7900 470} $folder
+} -match glob -result {size: fit: */nfet_01v8_tt.tcl: missing close-brace}
+
+test size-fit-unit {a fit of another unit is refused} -body {
+    size_with {unit mos l} 8.0
+} -match glob -result {size: */nfet_01v8_tt.tcl: l '4.0' is not the sizing's '8.0'}
+
+test size-nokit {the made-up kit nokit is refused} -body {
+    size_refused --pdk nokit
+} -match glob -result {1 1 0 0 {wranel: ngspice: no kit 'nokit' under *}}
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+test size-command {every target on the command line, the file names the command} -body {
+    set out [file join $size_runs command.tcl]
+    lassign [size_command --peaks 7900,470 --linear-range 0.0292 --cap-budget 132e-12 \
+        --out $out] code output
+    set channel [open $out]
+    set first [gets $channel]
+    close $channel
+    list $code [llength [regexp -all -inline -line {^stage \d+ } $output]] \
+        [string match "# command.tcl written by wranel: bin/wranel size --peaks 7900,470 *" $first]
+} -result {0 16 1}
+
+test size-bad-option {an unknown option gives the usage line} -body {
+    size_refused --tap-map 7900
+} -match glob -result {1 1 0 0 {wranel: usage: wranel size *}}
+
+cleanupTests

@@ -2,9 +2,17 @@
 
 Wranel is a 16-stage passive silicon cochlea filter bank on SKY130 (sky130A) with a 16:1 differential tap readout, for the front end of a hearing instrument. Each stage is a basilar-membrane section of two bump-linearised transconductors (`ota`) and a MiM capacitor pair (`mimpair`), joined along a ladder of CMOS fluid resistors. The repository also holds wranel, the Tcl tool that fits the device model, sizes every cell and writes its netlists.
 
-The cells built so far are `ota`, `mimpair` and `section`. Their sizes live in one Tcl dictionary, design/cochlea.tcl, from which lib/wranel/netlist.tcl writes the SPICE schematics and the Magic Tcl generators in layout/ draw the layouts.
+The cells drawn and signed off so far are `ota`, `mimpair` and `section`. The fluid resistor `cres`, the bias-line segment `biasseg`, the `stage` and `cascade16` exist as schematics.
 
-wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its first command, `bin/wranel fit`, takes kappa, I0 and UT of a unit device at one corner from one ngspice sweep and writes them to tests/cases/fit/DEVICE_CORNER.tcl. doc/fit.rst gives the six committed fits and their checks.
+wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its commands are listed below. doc/fit.rst gives the committed fits and doc/sizing.rst the sizing rules and the baseline.
+
+| Command              | Reads                                 | Writes                                         |
+|----------------------|---------------------------------------|------------------------------------------------|
+| `bin/wranel fit`     | device, corner                        | kappa, I0 and UT in tests/cases/fit/           |
+| `bin/wranel size`    | design/cochlea.tcl, the tt fits       | the sizing dictionary build/sizing/cochlea.tcl |
+| `bin/wranel netlist` | build/sizing/cochlea.tcl              | one SPICE file a cell in build/spice/          |
+
+design/cochlea.tcl holds only the targets: the tap 1 and tap 16 peaks, the stage count, the linear range, the capacitor budget, Q and alpha. Every size follows from them, and both the netlists and the Magic Tcl generators in layout/ read the one sizing dictionary.
 
 The benches are plain ngspice decks in benches/. The hd3 bench (benches/hd3.sp) measures the section's HD3 at its resonance, and the peak, harmonic and worst-case steps that the benches share live in benches/measure.inc. doc/hd3.rst gives its figures.
 
@@ -14,7 +22,7 @@ The commands below build and test the project from its root. CI runs the first t
 
 | Command     | Result                                                                  |
 |-------------|-------------------------------------------------------------------------|
-| `make`      | every netlist (build/spice/) and every layout (build/gds/)              |
+| `make`      | the sizing, every netlist (build/spice/) and every layout (build/gds/)  |
 | `make test` | `signoff run signoff/cochlea.toml`, then every tcltest case             |
 | `make mc`   | 300 Monte Carlo samples of each bench at tt, outside CI (build/mc/)     |
 | `make fit`  | the six device fits in tests/cases/fit, from `bin/wranel fit`           |
@@ -31,7 +39,7 @@ The tools below must be on PATH.
 
 | Tool              | Use                                                |
 |-------------------|----------------------------------------------------|
-| tclsh with tcllib | wranel, netlister, sizing checks, tcltest          |
+| tclsh with tcllib | wranel, sizing checks, tcltest                     |
 | ngspice           | benches, and the tests' own simulations            |
 | magic             | layout generators, DRC and extraction              |
 | netgen            | LVS                                                |
