@@ -294,7 +294,7 @@ bottom plate on VSS.
 -------------------
 
 tests/netlist.test runs the netlists of the committed baseline sizing in
-ngspice at tt. The figures below are from its run in the CI run named in
+ngspice at tt and prints the figures below. They are from run O of
 doc/ci_budget.rst.
 
 .. list-table::
@@ -319,10 +319,15 @@ doc/ci_budget.rst.
      - -13.4%
 
 The test bounds the cres at 25%, the agreement bar. The cres comes out low
-for two reasons, both seen in its operating point. The copy of the tail sits
-at a drain near 1 V against the tail's 0.45 V, and drain-induced barrier
-lowering makes it carry 7% (stage 1) to 10% (stage 16) more than the tail
-unit. The ohmic devices conduct about 4% more than UT over the bias current
-predicts. The operating point of cascade16 in the same test holds A_16
-within 5 mV of IN and the line's tilt within 20% of its 88.6 mV design
-value.
+for two reasons, both seen in operating points of the same circuit run
+outside CI. The copy of the tail sits at a drain near 1 V against the
+tail's 0.45 V, and drain-induced barrier lowering makes it carry 7%
+(stage 1) to 10% (stage 16) more than the tail unit. The ohmic devices
+conduct about 4% more than UT over the bias current predicts.
+
+The operating point of cascade16 in the same test bounds A_16 within 5 mV
+of IN and the line's tilt within 20% of its design value. Run O gave
+A_16 - IN = -0.59 mV and a tilt of 95.4 mV against 88.6 mV. The tilt is the
+end diodes' gate voltages, whose slope at 18 nA a unit exceeds the fit's
+UT/kappa, so the tilt runs high while the current span follows the
+reference currents.

@@ -274,6 +274,7 @@ test netlist-biasseg-ohms {one biasseg in ngspice is the sizing's resistance wit
         "Vt T0 0 0.41" "Vb T1 0 0.40" "Xseg T0 T1 0 biasseg"
         ".control" "op" "print 0.01/i(vb)" ".endc"}]
     set ohms [printed $text 0.01/i(vb)]
+    puts [format "biasseg: ngspice %.5g Ohm, sizing %.5g Ohm" $ohms [dict get $sizes biasseg ohms]]
     expr {abs($ohms / [dict get $sizes biasseg ohms] - 1) < 0.01}
 } -result 1
 
@@ -295,6 +296,8 @@ proc fluid_ohms {k} {
 test netlist-cres-ohms {cres at stage 1 and stage 16 bias is the sizing's R within 25%} -body {
     lmap k {1 16} {
         lassign [fluid_ohms $k] simulated sized
+        puts [format "cres at stage %d: ngspice %.4g Ohm, sizing %.4g Ohm, %+.1f%%" \
+            $k $simulated $sized [expr {100 * ($simulated / $sized - 1)}]]
         expr {abs($simulated / $sized - 1) < 0.25}
     }
 } -result {1 1}
@@ -327,6 +330,8 @@ test netlist-cascade-op {cascade16 runs in ngspice: A_16 at IN, the tilt near it
         error "the operating point printed no offset or tilt"
     }
     set design [dict get $sizes bias line_volts]
+    puts [format "cascade16 at tt: A_16 - IN %.3g mV, tilt %.4g mV against %.4g mV" \
+        [expr {$offset * 1e3}] [expr {$tilt * 1e3}] [expr {$design * 1e3}]]
     list [expr {abs($offset) < 5e-3}] [expr {abs($tilt / $design - 1) < 0.2}]
 } -result {1 1}
 
