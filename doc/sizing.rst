@@ -328,6 +328,7 @@ conduct about 4% more than UT over the bias current predicts.
 The operating point of cascade16 in the same test bounds A_16 within 5 mV
 of IN and the line's tilt within 20% of its design value. Run O gave
 A_16 - IN = -0.59 mV and a tilt of 95.4 mV against 88.6 mV. The tilt is the
-end diodes' gate voltages, whose slope at 18 nA a unit exceeds the fit's
-UT/kappa, so the tilt runs high while the current span follows the
-reference currents.
+difference of the end diodes' gate voltages, whose slope at 18 nA a unit is
+steeper than the fit's UT/kappa. In the review's run of the line (finding S5
+of doc/design_review.rst) the tail currents kept their span within 1% of
+the design while the tilt ran 9% high.
