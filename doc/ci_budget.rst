@@ -18,7 +18,9 @@ this machine (8 cores, Debian with every tool installed, so the package check
 installed nothing). Runs A to C are of commit 634d110, before any bench
 existed, runs D to F of commit c428e23, which added the hd3 bench, run G
 of commit ff09bff, runs H to J of commit f9304d1, which added wranel fit, and
-run K of commit 569b826, which added the fits' nanoampere cases.
+run K of commit 569b826, which added the fits' nanoampere cases, runs M and
+N of commit b9dd9be, which added wranel size and netlist, and run O of
+commit c7229cd.
 
 - Run A: ``.ci/run`` on a fresh clone of main, with an empty HOME and
   ``taskset -c 0,1`` (2 cores). Wall time from bash ``time``.
@@ -42,6 +44,13 @@ run K of commit 569b826, which added the fits' nanoampere cases.
   then ``make -j6 fit`` under ``taskset -c 2-7``. Both times the six
   rewritten fits equal the committed ones (``git status`` clean).
 - Run K: ``.ci/run`` on a fresh clone of commit 569b826, as run D.
+- Run M: ``.ci/run`` on a fresh clone of commit b9dd9be, as run D. The
+  tcltest step is timed from the start and end lines of its report.
+- Run N: on the tree of commit b9dd9be, ``make sizing`` and then
+  ``make netlists`` under ``taskset -c 2-7`` after removing build/sizing and
+  build/spice, and tests/size.test and tests/netlist.test alone under
+  ``taskset -c 2,3``, each timed by /usr/bin/time.
+- Run O: ``.ci/run`` on a fresh clone of commit c7229cd, as run M.
 
 1.2 Steps
 ---------
@@ -162,6 +171,42 @@ run K of commit 569b826, which added the fits' nanoampere cases.
      - not timed
      - 252.5
      - K
+   * - ``make sizing`` (``bin/wranel size``)
+     - 0.35
+     - not timed
+     - N
+   * - ``make netlists``, seven cells (``bin/wranel netlist``)
+     - 0.05
+     - not timed
+     - N
+   * - tests/size.test, 48 cases
+     - not timed
+     - 2.3
+     - N
+   * - tests/netlist.test, 22 cases with four ngspice runs
+     - not timed
+     - 45.1
+     - N
+   * - tcltest, 186 cases
+     - not timed
+     - 112
+     - M
+   * - ``.ci/run``, whole, with wranel size and netlist
+     - not timed
+     - 259.5
+     - M
+   * - signoff spec, hd3 bench at 3 corners and 30 samples
+     - not timed
+     - 138
+     - O
+   * - tcltest, 186 cases
+     - not timed
+     - 133
+     - O
+   * - ``.ci/run``, whole
+     - not timed
+     - 282.8
+     - O
    * - ``make mc``, hd3 bench, 300 samples (outside CI)
      - 380
      - not timed
@@ -187,3 +232,10 @@ loading of the kit's combined library, so the six fits of run J took 48 s of
 user time, or 8 s a fit. Run K, with two more ngspice runs in tcltest, took
 381 s of user time and 10 s of system time, about 6.5 CPU-minutes. The tcltest step runs its fits one after another on
 one core, so it does not shorten on more cores.
+
+Run M used 379 s of user time and 12 s of system time, about 6.5
+CPU-minutes, and run O 405 s and 13 s, about 7.0 CPU-minutes. wranel size
+itself takes a third of a second, because its ladder model is solved in
+Tcl without ngspice. Most of the new time is tests/netlist.test, whose
+operating point of the whole cascade16 (2,349 kit devices) takes
+about 30 s of one core.
