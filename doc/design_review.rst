@@ -240,8 +240,8 @@ resistor, the bias line and the apex, and departs from it in three points:
 the tracking followers run at the full tail current (the same ota cell as g1
 and g2), the reference currents follow from the end diodes (55.5 nA and
 37.4 nA at the baseline, not 40 nA each), and C_t is drawn as plates of its
-own size. One reviewer, given only the plan and the change, hunted faults
-with small ngspice runs on the kit's devices (about 8 CPU-minutes, tt and
+own size. A fresh review, given only the plan and the change, hunted
+faults with small ngspice runs on the kit's devices (about 8 CPU-minutes, tt and
 27 C unless stated) and with hand calculations. The findings are listed
 below. Rows marked open are named in the closing note of the issue that
 built wranel size, and are not yet covered by a test that fails on them.
@@ -338,7 +338,7 @@ built wranel size, and are not yet covered by a test that fails on them.
      - Open. No cause found.
      - Not built yet: the dr bench, open as unbuilt:bench:dr.
 
-The reviewer found sound, by simulation: the pfet mirror (6.84 nA against
+The review found sound, by simulation: the pfet mirror (6.84 nA against
 its sink's 6.86 nA at tt), the nfet and pfet bias gates at tt and at ff,
 85 C and 1.62 V (1.27 V to 1.37 V and 0.22 V to 0.35 V), T within 1.1 mV of
 the middle of the resistor with two full-tail followers, the line current at

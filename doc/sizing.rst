@@ -65,6 +65,8 @@ The model was compared once with ideal_ladder.py of the study at the sizing's
 f0 of 12989 Hz and 1143.65 Hz, alpha = 3 and the matched C_t. The printout is
 committed in tests/fixtures/ideal_ladder_baseline.txt with its command, and
 tests/size.test holds the model's peaks of taps 1, 8 and 16 within 2% of it.
+The table gives the peaks that the test printed in run P of
+doc/ci_budget.rst.
 
 .. list-table::
    :header-rows: 1

@@ -236,6 +236,10 @@ test netlist-refusal {a bad sizing writes no file and says one line} -body {
     list $status [llength [split [string trim $message] \n]] [glob -nocomplain -dir $target *]
 } -result {1 1 {}}
 
+test netlist-unknown-cell {a cell that the netlister does not know fails} -body {
+    netlist::cell_ports $sizes cascade64
+} -returnCodes error -result {netlist: no cell 'cascade64'}
+
 test netlist-missing-sizing {a missing sizing file writes no file and says one line} -body {
     set target [makeDirectory refused_missing]
     set status [catch {
@@ -250,7 +254,7 @@ test netlist-missing-sizing {a missing sizing file writes no file and says one l
 # ---------------------------------------------------------------------------
 
 # Deck of the netlists of FOLDER at tt with the lines of BODY, run in its
-# own folder; the printout
+# own folder; the figures it prints
 proc simulate {name body} {
     set run [makeDirectory $name]
     set includes [lmap cell [netlist::cells $::sizes] {
@@ -258,22 +262,14 @@ proc simulate {name body} {
     }]
     set deck [join [list "$name for netlist.test" [ngspice::header tt] {*}$includes \
         {*}$body ".end"] \n]
-    return [ngspice::run $run [ngspice::deck $run $deck]]
-}
-
-# Value of NAME = X in TEXT
-proc printed {text name} {
-    if {![regexp -line "^[string map {( \\( ) \\)} $name] = (\\S+)\$" $text - value]} {
-        error "the run printed no $name"
-    }
-    return $value
+    return [ngspice::measure $run [ngspice::deck $run $deck]]
 }
 
 test netlist-biasseg-ohms {one biasseg in ngspice is the sizing's resistance within 1%} -body {
-    set text [simulate biasseg_ohms {
+    set figures [simulate biasseg_ohms {
         "Vt T0 0 0.41" "Vb T1 0 0.40" "Xseg T0 T1 0 biasseg"
-        ".control" "op" "print 0.01/i(vb)" ".endc"}]
-    set ohms [printed $text 0.01/i(vb)]
+        ".control" "op" "let ohms = 0.01/i(vb)" "print ohms" ".endc"}]
+    set ohms [dict get $figures ohms]
     puts [format "biasseg: ngspice %.5g Ohm, sizing %.5g Ohm" $ohms [dict get $sizes biasseg ohms]]
     expr {abs($ohms / [dict get $sizes biasseg ohms] - 1) < 0.01}
 } -result 1
@@ -283,14 +279,14 @@ test netlist-biasseg-ohms {one biasseg in ngspice is the sizing's resistance wit
 proc fluid_ohms {k} {
     set stage [lindex [dict get $::sizes stages] [expr {$k - 1}]]
     set unit_amps [expr {[dict get $stage ib] / [dict get $::sizes ota tail units]}]
-    set text [simulate cres_$k [list \
+    set figures [simulate cres_$k [list \
         "Vdd VDD 0 1.8" "Vp P 0 0.9005" "Vn N 0 0.8995" \
         "Iref VDD VB $unit_amps" \
         "Xref VB VB 0 0 sky130_fd_pr__nfet_01v8 W=4.0 L=4.0" \
         "Xres P N T VB VDD 0 cres" \
         "Xfollow_p P T T VB VDD 0 ota" "Xfollow_n N T T VB VDD 0 ota" \
-        ".control" "op" "print 0.001/i(vn)" ".endc"]]
-    return [list [printed $text 0.001/i(vn)] [dict get $stage r]]
+        ".control" "op" "let ohms = 0.001/i(vn)" "print ohms" ".endc"]]
+    return [list [dict get $figures ohms] [dict get $stage r]]
 }
 
 test netlist-cres-ohms {cres at stage 1 and stage 16 bias is the sizing's R within 25%} -body {
@@ -310,25 +306,16 @@ test netlist-cres-ohms {cres at stage 1 and stage 16 bias is the sizing's R with
 # sizing. The fluid ladder holds A_16 at IN, and the line tilts down from
 # IREF_HI.
 test netlist-cascade-op {cascade16 runs in ngspice: A_16 at IN, the tilt near its design} -body {
-    set run [makeDirectory cascade_op]
-    set includes [lmap cell [netlist::cells $sizes] {
-        set cell ".include [file join $folder $cell.spice]"
-    }]
     set ports [lrange [lindex [elements cascade16] 0] 2 end]
-    set deck [join [list "cascade16 operating point for netlist.test" \
-        [ngspice::header tt] {*}$includes \
+    set figures [simulate cascade_op [list \
         "Vdd VDD 0 1.8" "Vin IN 0 0.9" \
         "Ihi VDD IREF_HI [dict get $sizes bias iref_hi]" \
         "Ilo VDD IREF_LO [dict get $sizes bias iref_lo]" \
         "Xcascade [lreplace $ports end end 0] cascade16" \
-        ".control" "op" \
-        "print v(a_16)-v(in) v(iref_hi)-v(iref_lo)" \
-        ".endc" ".end"] \n]
-    set text [ngspice::run $run [ngspice::deck $run $deck]]
-    if {![regexp {v\(a_16\)-v\(in\) = (\S+)} $text - offset]
-            || ![regexp {v\(iref_hi\)-v\(iref_lo\) = (\S+)} $text - tilt]} {
-        error "the operating point printed no offset or tilt"
-    }
+        ".control" "op" "let offset = v(a_16) - v(in)" \
+        "let tilt = v(iref_hi) - v(iref_lo)" "print offset tilt" ".endc"]]
+    set offset [dict get $figures offset]
+    set tilt [dict get $figures tilt]
     set design [dict get $sizes bias line_volts]
     puts [format "cascade16 at tt: A_16 - IN %.3g mV, tilt %.4g mV against %.4g mV" \
         [expr {$offset * 1e3}] [expr {$tilt * 1e3}] [expr {$design * 1e3}]]

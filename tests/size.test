@@ -208,6 +208,10 @@ test size-model-fixture {model peaks of taps 1, 8 and 16 within 2% of ideal_ladd
     }
     set model [cascade::ladder $first $last 16 1.0 3.0 4e-12]
     set peaks [cascade::peaks $model {0 7 15} 20 40000]
+    foreach index {0 7 15} peak $peaks {
+        puts [format "model tap %d: %.2f Hz, ideal_ladder.py %s Hz" \
+            [expr {$index + 1}] $peak [lindex $study $index]]
+    }
     lmap index {0 7 15} peak $peaks {
         within $peak [lindex $study $index] 0.02
     }

@@ -52,6 +52,10 @@ test sizing-non-numeric {a size with a unit suffix fails} -body {
     refusal non_numeric
 } -match oneline -result {sizing: ota.load.w: '4u' is not a positive number}
 
+test sizing-nan {a size of NaN fails} -body {
+    refusal nan_size
+} -match oneline -result {sizing: ota.tail.w: 'nan' is not a positive number}
+
 test sizing-width-ratio {a ratio made by width fails} -body {
     refusal width_ratio
 } -match oneline -result {sizing: ota.bump.w: 8.0 um is not the unit's 4.0 um*}

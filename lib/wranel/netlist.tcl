@@ -26,6 +26,9 @@ proc netlist::cell_ports {sizes cell} {
     if {[dict exists $ports $cell]} {
         return [dict get $ports $cell]
     }
+    if {$cell ne [cascade_name $sizes]} {
+        error "netlist: no cell '$cell'"
+    }
     set stages [sizing::units $sizes {targets stages}]
     set a {}
     set b {}

@@ -45,10 +45,6 @@ namespace eval size {
 # Targets
 # ---------------------------------------------------------------------------
 
-proc size::positive {value} {
-    expr {[ngspice::number $value] && $value > 0}
-}
-
 # Targets of FILE, checked
 proc size::targets {path} {
     set targets [sizing::read_variable $path targets size]
@@ -71,7 +67,7 @@ proc size::check_targets {targets} {
         error "size: target peaks: '$peaks' is not two frequencies"
     }
     foreach value $peaks {
-        if {![positive $value]} {
+        if {![fit::positive $value]} {
             error "size: target peaks: '$value' is not a positive number"
         }
     }
@@ -85,7 +81,7 @@ proc size::check_targets {targets} {
         error "size: target stages: '$stages' is not a whole number of 2 or more"
     }
     foreach key $numbers {
-        if {![positive [dict get $targets $key]]} {
+        if {![fit::positive [dict get $targets $key]]} {
             error "size: target $key: '[dict get $targets $key]' is not a\
                 positive number"
         }
@@ -130,7 +126,7 @@ proc size::pair_hd3 {amplitude ratio} {
     set first 0.0
     set third 0.0
     for {set n 0} {$n < $hd3_samples} {incr n} {
-        set phase [expr {2.0 * 3.14159265358979 * $n / $hd3_samples}]
+        set phase [expr {2.0 * $cascade::pi * $n / $hd3_samples}]
         set x [expr {$amplitude * cos($phase)}]
         set y [expr {2.0 * sinh($x) / (2.0 + $ratio + 2.0 * cosh($x))}]
         set first [expr {$first + $y * cos($phase)}]

@@ -2,6 +2,8 @@
 # sizing.tcl  Reads and checks the sizing dictionary
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] ngspice.tcl]
+
 namespace eval sizing {
     # MiM area capacitance and edge growth of the kit's nominal model
     variable mim_farads_um2 2e-15
@@ -67,7 +69,7 @@ proc sizing::number {sizes key} {
         error "sizing: [join $key .]: missing"
     }
     set value [dict get $sizes {*}$key]
-    if {![string is double -strict $value] || $value <= 0} {
+    if {![ngspice::number $value] || $value <= 0} {
         error "sizing: [join $key .]: '$value' is not a positive number"
     }
     return $value
