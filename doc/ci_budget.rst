@@ -19,8 +19,8 @@ installed nothing). Runs A to C are of commit 634d110, before any bench
 existed, runs D to F of commit c428e23, which added the hd3 bench, run G
 of commit ff09bff, runs H to J of commit f9304d1, which added wranel fit, and
 run K of commit 569b826, which added the fits' nanoampere cases, runs M and
-N of commit b9dd9be, which added wranel size and netlist, and run O of
-commit c7229cd.
+N of commit b9dd9be, which added wranel size and netlist, run O of
+commit c7229cd and run P of commit 2676ed8.
 
 - Run A: ``.ci/run`` on a fresh clone of main, with an empty HOME and
   ``taskset -c 0,1`` (2 cores). Wall time from bash ``time``.
@@ -51,6 +51,7 @@ commit c7229cd.
   build/spice, and tests/size.test and tests/netlist.test alone under
   ``taskset -c 2,3``, each timed by /usr/bin/time.
 - Run O: ``.ci/run`` on a fresh clone of commit c7229cd, as run M.
+- Run P: ``.ci/run`` on a fresh clone of commit 2676ed8, as run M.
 
 1.2 Steps
 ---------
@@ -207,6 +208,14 @@ commit c7229cd.
      - not timed
      - 282.8
      - O
+   * - tcltest, 188 cases
+     - not timed
+     - 113
+     - P
+   * - ``.ci/run``, whole
+     - not timed
+     - 250.0
+     - P
    * - ``make mc``, hd3 bench, 300 samples (outside CI)
      - 380
      - not timed
