@@ -17,7 +17,7 @@ WRANEL   := bin/wranel $(wildcard lib/wranel/*.tcl)
 NETLISTS := $(SPICE:%=build/spice/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all sizing netlists layout test signoff mc fit clean
+.PHONY: all sizing netlists layout test agreement signoff mc fit clean
 
 all: sizing netlists layout
 
@@ -62,8 +62,13 @@ build/gds/%.gds:
 test: all
 	@status=0; \
 	signoff run signoff/cochlea.toml || status=1; \
+	tclsh checks/agreement.tcl || status=1; \
 	tclsh tests/all.tcl || status=1; \
 	exit $$status
+
+# wranel's predictions against ngspice on the netlists of the sizing
+agreement: sizing netlists
+	tclsh checks/agreement.tcl
 
 signoff: all
 	signoff run signoff/cochlea.toml

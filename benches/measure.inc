@@ -25,14 +25,9 @@ if $measure_not = 0
   let measure_db = db(measure_y)
   let measure_x = log10(real(frequency))
   let measure_n = length(measure_db)
-  let measure_top = 0
-  let measure_k = 1
-  while measure_k < measure_n
-    if measure_db[measure_k] > measure_db[measure_top]
-      let measure_top = measure_k
-    end
-    let measure_k = measure_k + 1
-  end
+* First index of the maximum, in vector form because a loop over the
+* points of a large circuit's plot takes seconds a tap
+  let measure_top = vecmin((1 - (measure_db ge vecmax(measure_db)))*measure_n + vector(measure_n))
   if measure_top = 0 or measure_top = measure_n - 1
     echo Error: peak step: the maximum lies at the edge of the sweep
   else

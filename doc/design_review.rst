@@ -13,11 +13,11 @@ plan and the specification, and nothing was simulated for it.
 The project has so far built the ota, mimpair and section cells (schematic
 and layout, through DRC, LVS and extraction under the sign-off command), the
 hd3 bench on the section with its Monte Carlo run (make mc), which covers O4,
-the planted fault mim_spacing, wranel fit, and wranel size and netlist, which
-write the schematics of cres, biasseg, stage and cascade16 from the sizing.
-No other bench (ac, supply, dr, mux), no wranel predict or ideal, no
-agreement test, guard-ring check or cascade layout, and no crossing exists
-yet. A row whose test is missing names the open item in signoff/pending that
+the planted faults mim_spacing and ut_for_ut_over_kappa, wranel fit, wranel
+size and netlist, which write the schematics of cres, biasseg, stage and
+cascade16 from the sizing, wranel ideal and predict, and the agreement
+check (doc/predict.rst). No other bench (ac, supply, dr, mux), no
+guard-ring check or cascade layout, and no crossing exists yet. A row whose test is missing names the open item in signoff/pending that
 keeps it open. For O4 the figures are those of doc/hd3.rst, from the CI run
 and make mc of commit c428e23. Section 1.3 holds the review of the sizing
 change of wranel size.
@@ -55,9 +55,11 @@ architecture plan.
      - The line has no followers. The end diodes drive a line of at least
        45 MOhm, so the line current is at most 5% of each diode current
        (section 1.5).
-     - Not built yet: tilt_mv (VB_1 - VB_16) of the ac bench against the
-       wranel design value in the agreement test. Open as unbuilt:bench:ac
-       and unbuilt:check:agreement.
+     - tests/netlist.test holds the tilt of the cascade16 schematic at tt
+       within 20% of the design value (95.4 mV against 88.6 mV). The
+       agreement check does not hold the tilt. Not built yet: tilt_mv
+       (VB_1 - VB_16) of the ac bench at every corner, open as
+       unbuilt:bench:ac.
    * - O3
      - At the stage 1 current with Sb/Sr = 40, the pfet bias device needs a
        gate below 0 V.
@@ -182,8 +184,9 @@ architecture plan.
        width fails" in tests/sizing.test, on the ota middle branch). The cres
        schematic is made of parallel units of one device, and
        tests/netlist.test holds it within 25% of the sizing's R at the
-       stage 1 and stage 16 bias. Not built yet: the agreement test on Req
-       at unequal biases, open as unbuilt:check:agreement.
+       stage 1 and stage 16 bias. The agreement check holds the cres's Req
+       with T at the middle within 25% at 2 nA and 12 nA in both orders
+       (+12.30% and +7.19%, doc/predict.rst).
    * - F3
      - A trial fit gives kappa = 0.80, so the planted UT-for-UT/kappa patch
        moves the predicted gm by 1.25, right at the 25% bar. It is caught
@@ -192,9 +195,11 @@ architecture plan.
      - The wranel gm model is kept within 10% of ngspice at both biases, and
        the agreement test prints its margin for the clean model and for the
        patch (section 5).
-     - Not built yet: the agreement test and the ut_for_ut_over_kappa entry,
-       open as unbuilt:check:agreement and unbuilt:fault:ut_for_ut_over_kappa.
-       A miss is listed, not hidden.
+     - The agreement check prints both margins. The clean model lies -0.82%
+       and +5.58% from ngspice at 2 nA and 12 nA, the patched one +24.82%
+       and +32.86%, so the patch passes at 2 nA and fails at 12 nA and on
+       every tap peak. The ut_for_ut_over_kappa entry of the faults check
+       counts it caught (doc/predict.rst, section 3.2).
 
 1.2 Second round
 ----------------
@@ -281,8 +286,9 @@ built wranel size, and are not yet covered by a test that fails on them.
        units. The copy still sits at a drain near 1 V against the tail's
        0.45 V and carries 7% to 10% more than the tail unit.
      - Partly fixed. tests/netlist.test gives R 9.3% (stage 1) and 13.4%
-       (stage 16) under the sizing (doc/sizing.rst, section 1.7). The ota's
-       g is open as unbuilt:check:agreement.
+       (stage 16) under the sizing (doc/sizing.rst, section 1.7). The
+       agreement check puts the ota's gm 0.8% above the model at 2 nA and
+       5.3% below it at 12 nA (doc/predict.rst).
    * - S3
      - At ss and -40 C the pfet bias gate GP of stage 1 sat at 0.055 V, and
        reached 0.1 V only near 0.05 nA per unit W/L. The 0.25 nA density

@@ -93,7 +93,9 @@ doc/ci_budget.rst.
 --------------------------------------
 
 Each stage's transconductance and currents follow from its f0 and the tt fit
-of the nfet_01v8 (kappa = 0.7946, UT = 28.97 mV).
+of the nfet_01v8 (kappa = 0.7946, UT = 28.97 mV). The rules for g and R are
+the models of ``bin/wranel predict`` (doc/predict.rst), so the agreement
+check measures the rules that set every current.
 
 .. list-table::
    :header-rows: 1

@@ -312,7 +312,7 @@ test fit-usage {a missing device is refused with the usage line} -body {
 
 test fit-unknown-command {an unknown command of wranel is refused} -body {
     wranel sizes
-} -result {1 {} {wranel: unknown command 'sizes', expected one of: fit, netlist, size}}
+} -result {1 {} {wranel: unknown command 'sizes', expected one of: fit, ideal, netlist, predict, size}}
 
 test fit-no-ngspice {ngspice missing from PATH is refused} -setup {
     set saved $env(PATH)

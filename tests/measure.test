@@ -54,6 +54,17 @@ test measure-poly-over {HD3 just over 1% reads within 0.002 of exact} -body {
     list [near $value [exact 104.16] 0.002] [expr {$value > 1}]
 } -result {1 1}
 
+# Two resonances of unequal height, the larger one first and then second;
+# each response is the sum of both, so the peak moves a little off 1 kHz
+# and 3 kHz
+test measure-peak-larger-first {the higher of two peaks is found when it comes first} -body {
+    near [dict get [figures two_peaks_first] peak_hz] 1000 10
+} -result 1
+
+test measure-peak-larger-second {the higher of two peaks is found when it comes second} -body {
+    near [dict get [figures two_peaks_second] peak_hz] 3000 30
+} -result 1
+
 # ---------------------------------------------------------------------------
 # Worst of two biases
 # ---------------------------------------------------------------------------

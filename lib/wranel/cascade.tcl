@@ -176,6 +176,12 @@ proc cascade::golden {model index lower upper} {
     return [expr {exp(($a + $b) / 2.0)}]
 }
 
+# Band of the peak search around the tap 1 and last-tap target PEAKS
+proc cascade::band {peaks} {
+    lassign $peaks first last
+    return [list [expr {$last / 10.0}] [expr {$first * 10.0}]]
+}
+
 # Every tap's peak, in Hz
 proc cascade::all_peaks {model low high} {
     set indices {}

@@ -2,8 +2,7 @@
 # size.tcl  Sizing of the cascade from its targets and fits
 # ---------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] fit.tcl]
-source [file join [file dirname [info script]] cascade.tcl]
+source [file join [file dirname [info script]] predict.tcl]
 
 namespace eval size {
     # Limits of the bias network
@@ -98,19 +97,8 @@ proc size::check_targets {targets} {
 
 # tt fit of DEVICE from FOLDER, for the targets' unit and the kit
 proc size::fit {folder device unit} {
-    set path [file join $folder ${device}_tt.tcl]
-    if {![file exists $path]} {
-        error "size: no fit $path"
-    }
-    if {[catch {fit::load $path} fit]} {
+    if {[catch {predict::fit $folder $device tt $unit} fit]} {
         error "size: $fit"
-    }
-    foreach {key wanted} [list device $device corner tt kit $ngspice::pdk \
-            w [dict get $unit w] l [dict get $unit l]] {
-        set value [dict get $fit $key]
-        if {$key in {w l} ? $value != $wanted : $value ne $wanted} {
-            error "size: $path: $key '$value' is not the sizing's '$wanted'"
-        }
     }
     return $fit
 }
@@ -202,18 +190,12 @@ proc size::apex_capacitor {farads} {
 # End resonances
 # ---------------------------------------------------------------------------
 
-# Band of the peak search around the targets
-proc size::band {peaks} {
-    lassign $peaks first last
-    return [list [expr {$last / 10.0}] [expr {$first * 10.0}]]
-}
-
 # f0 of the first and last stage that put the first and last velocity
 # peaks on the targets
 proc size::ends {targets c1 ct alpha} {
     dict with targets {}
     lassign $peaks want_first want_last
-    lassign [band $peaks] low high
+    lassign [cascade::band $peaks] low high
     set first [expr {$want_first * 1.6}]
     set last  [expr {$want_last * 2.4}]
     for {set run 0} {$run < $cascade::most_runs} {incr run} {
@@ -274,15 +256,16 @@ proc size::share {cres} {
 
 # Stage list of the ladder: f0, g, tail and R of each stage
 proc size::stage_list {model fits} {
-    set nfet [dict get $fits nfet]
-    set slope [expr {[dict get $nfet ut] / [dict get $nfet kappa]}]
+    variable ota
+    set ratio [expr {double([dict get $ota bump]) / [dict get $ota input]}]
+    set per_amp [predict::gm_per_amp [dict get $fits nfet] $ratio]
     set stages {}
     set k 0
     foreach section [dict get $model sections] {
         incr k
         set g [dict get $section g1]
         lappend stages [dict create stage $k f0 [dict get $section f0] g $g \
-            ib [expr {3.0 * $g * $slope}] r [dict get $section r]]
+            ib [expr {$g / $per_amp}] r [dict get $section r]]
     }
     return $stages
 }
@@ -472,23 +455,25 @@ proc size::run {targets folder} {
     set fluid_most [expr {$share * [lindex [extreme $rough ib greatest] 1]}]
     set unit_ratio [expr {[dict get $unit mos w] / [dict get $unit mos l]}]
     set bias_least [expr {int(ceil($fluid_most / ($size::density_most * $unit_ratio) - 1e-9))}]
-    set want_n [expr {6.0 * $alpha * $share / [dict get $nfet kappa]}]
+
+    # Rn = Rp = 2 alpha/g, at a bias of share times the tail
+    set per_amp [predict::gm_per_amp $nfet $ratio]
+    set want_n [expr {2.0 * $alpha * $share / ($per_amp * [dict get $nfet ut])}]
     set want_p [expr {$want_n * [dict get $nfet ut] / [dict get $pfet ut]}]
     lassign [ratio $want_n $bias_least nfet] bias_n resistor_n
     lassign [ratio $want_p $bias_least pfet] bias_p resistor_p
 
     # Realised alpha of the whole-unit ratios, the same at every stage
-    set ohms_n [expr {double($bias_n) / $resistor_n * [dict get $nfet ut]}]
-    set ohms_p [expr {double($bias_p) / $resistor_p * [dict get $pfet ut]}]
-    set alpha_real [expr {$ohms_n * $ohms_p / ($ohms_n + $ohms_p) / $share \
-        * [dict get $nfet kappa] / (3.0 * [dict get $nfet ut])}]
+    set ohms_n [predict::ohmic $nfet $bias_n $resistor_n]
+    set ohms_p [predict::ohmic $pfet $bias_p $resistor_p]
+    set alpha_real [expr {$ohms_n * $ohms_p / ($ohms_n + $ohms_p) / $share * $per_amp}]
 
     # Second pass at the realised alpha and C_t
     set ct_device [apex_capacitor [expr {sqrt($c1 * $c2 / $alpha_real)}]]
     set ct [dict get $ct_device farads]
     lassign [ends $targets $c1 $ct $alpha_real] first last
     set model [cascade::ladder $first $last $stages $q $alpha_real $c1 $ct]
-    set peaks [cascade::all_peaks $model {*}[band [dict get $targets peaks]]]
+    set peaks [cascade::all_peaks $model {*}[cascade::band [dict get $targets peaks]]]
 
     set cres [dict create \
         res_n    [mos nfet_01v8 $unit $resistor_n] \

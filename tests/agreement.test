@@ -1,0 +1,202 @@
+# ---------------------------------------------------------------------------
+# agreement.test  Judgement, decks and refusals of the agreement check
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib wranel agreement.tcl]
+set check     [file join $root checks agreement.tcl]
+set baseline  [file join $root tests cases sizing baseline.tcl]
+set printouts [file join $root tests cases agreement]
+set stand_in  [file join $root tests cases agreement_ngspice]
+set fit_folder [file join $root tests cases fit]
+set runs      [makeDirectory agreement]
+set netlists  [makeDirectory agreement_netlists]
+set sizes     [sizing::load $baseline]
+netlist::write $sizes $netlists
+
+# Rows of NAME with PREDICTED and SIMULATED pairs
+proc rows {args} {
+    set rows {}
+    set k 0
+    foreach {predicted simulated} $args {
+        lappend rows [dict create name "row [incr k]" unit S predicted $predicted \
+            simulated $simulated]
+    }
+    return $rows
+}
+
+# Verdict, worst line and failing lines of judged ROWS
+proc verdict {rows} {
+    lassign [agreement::judge $rows] passed lines
+    list $passed [lsearch -inline -glob $lines {agreement worst_pct = *}] \
+        [lsearch -all -inline -glob $lines {FAIL row*}]
+}
+
+# Exit code, standard output and error lines of the check with ARGS, in a
+# run folder of its own
+proc check_command {name args} {
+    set output [file join $::runs $name.out]
+    set errors [file join $::runs $name.err]
+    set code [catch {exec [info nameofexecutable] $::check --sizing $::baseline \
+        --netlists $::netlists --run [file join $::runs $name] {*}$args \
+        > $output 2> $errors}]
+    set text {}
+    foreach path [list $output $errors] {
+        set channel [open $path]
+        lappend text [string trimright [read $channel] \n]
+        close $channel
+    }
+    return [list $code {*}$text]
+}
+
+# A check that cannot run: exit 1, one error line, no verdict
+proc refused {name args} {
+    lassign [check_command $name {*}$args] code output errors
+    list $code [llength [split $errors \n]] [string match *PASS* $output] $errors
+}
+
+# The check with the stand-in ngspice printing PRINTOUT
+proc stand_in {name printout} {
+    set saved $::env(PATH)
+    set ::env(PATH) $::stand_in:$saved
+    set ::env(WRANEL_PRINTOUT) [expr {$printout eq "" ? "" : [file join $::printouts $printout]}]
+    try {
+        return [refused $name]
+    } finally {
+        set ::env(PATH) $saved
+        unset ::env(WRANEL_PRINTOUT)
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Judgement
+# ---------------------------------------------------------------------------
+
+test agreement-bar-high {a prediction just over 25% high fails} -body {
+    verdict [rows 1.2501 1.0]
+} -result {0 {agreement worst_pct = 25.01} {{FAIL row 1: predicted 1.2501 S against ngspice's 1 S, +25.01%, over the 25% bar}}}
+
+test agreement-bar-low {a prediction just over 25% low fails} -body {
+    verdict [rows 0.7499 1.0]
+} -result {0 {agreement worst_pct = 25.01} {{FAIL row 1: predicted 0.7499 S against ngspice's 1 S, -25.01%, over the 25% bar}}}
+
+test agreement-bar-inside {predictions just inside 25% on each side pass} -body {
+    verdict [rows 1.2499 1.0 0.7501 1.0]
+} -result {1 {agreement worst_pct = 24.99} {}}
+
+# The error is taken against the simulated value, so the two orders differ
+test agreement-sense {predicted and simulated in both orders: +30% fails, -23.08% passes} -body {
+    list [verdict [rows 1.3 1.0]] [verdict [rows 1.0 1.3]]
+} -result {{0 {agreement worst_pct = 30.00} {{FAIL row 1: predicted 1.3 S against ngspice's 1 S, +30.00%, over the 25% bar}}} {1 {agreement worst_pct = 23.08} {}}}
+
+test agreement-failure-first {a failing row first is caught} -body {
+    verdict [rows 1.4 1.0 1.05 1.0]
+} -result {0 {agreement worst_pct = 40.00} {{FAIL row 1: predicted 1.4 S against ngspice's 1 S, +40.00%, over the 25% bar}}}
+
+test agreement-failure-last {a failing row last is caught} -body {
+    verdict [rows 1.05 1.0 1.4 1.0]
+} -result {0 {agreement worst_pct = 40.00} {{FAIL row 2: predicted 1.4 S against ngspice's 1 S, +40.00%, over the 25% bar}}}
+
+test agreement-worst-either-order {the worst error is found whichever row holds it} -body {
+    list [lindex [verdict [rows 1.05 1.0 0.88 1.0]] 1] [lindex [verdict [rows 0.88 1.0 1.05 1.0]] 1]
+} -result {{agreement worst_pct = 12.00} {agreement worst_pct = 12.00}}
+
+test agreement-patched-margin {the margin with UT for UT/kappa is printed beside the clean one} -body {
+    set row [dict create name gm unit S predicted 1.0 simulated 1.0 patched 1.25]
+    lindex [lindex [agreement::judge [list $row]] 1] 0
+} -match glob -result {gm * +0.00%  margin  25.00 points; with UT for UT/kappa +25.00%, margin 0.00 points}
+
+test agreement-garbled-values {a value that is no positive number cannot be judged} -body {
+    lmap value {abc 0 -1e-9 NaN {}} {
+        catch {agreement::judge [rows 1.0 $value]} message
+        set message
+    }
+} -result {{agreement: row 1: the simulation 'abc' is not a positive number} {agreement: row 1: the simulation '0' is not a positive number} {agreement: row 1: the simulation '-1e-9' is not a positive number} {agreement: row 1: the simulation 'NaN' is not a positive number} {agreement: row 1: the simulation '' is not a positive number}}
+
+test agreement-no-rows {nothing to judge is no pass} -body {
+    agreement::judge {}
+} -returnCodes error -result {agreement: no prediction to judge}
+
+# ---------------------------------------------------------------------------
+# Decks in ngspice
+# ---------------------------------------------------------------------------
+
+# The gm deck in both orders: each current keeps its value, so a deck that
+# lost the order or the alter would show here
+test agreement-gm-orders {the gm deck gives each current the same gm in both orders} -body {
+    foreach order {{2e-9 12e-9} {12e-9 2e-9}} label {first second} {
+        set ordered($label) [agreement::simulate $runs gm_$label \
+            [agreement::gm_deck $sizes tt $netlists $order]]
+    }
+    set low  [dict get $ordered(first) gm_1]
+    set high [dict get $ordered(first) gm_2]
+    puts [format "gm deck: %.5g S at 2 nA, %.5g S at 12 nA" $low $high]
+    list [expr {abs([dict get $ordered(second) gm_2] / $low - 1) < 1e-3}] \
+        [expr {abs([dict get $ordered(second) gm_1] / $high - 1) < 1e-3}] \
+        [expr {$high / $low > 4 && $high / $low < 7}]
+} -result {1 1 1}
+
+test agreement-patch {the planted patch moves predict gm by exactly 1/kappa} -setup {
+    set copy [makeDirectory patched]
+    file copy -force [file join $root lib] $copy
+    exec patch -d $copy -p1 -s -i [file join $root tests faults ut_for_ut_over_kappa.patch]
+    set child [interp create]
+} -body {
+    $child eval [list source [file join $copy lib wranel predict.tcl]]
+    set fits [predict::fits $fit_folder tt $sizes]
+    set slipped [$child eval [list predict::gm $sizes $fits 12e-9]]
+    expr {abs($slipped * [dict get $fits nfet kappa] / [predict::gm $sizes $fits 12e-9] - 1) < 1e-12}
+} -cleanup {
+    interp delete $child
+} -result 1
+
+# ---------------------------------------------------------------------------
+# A check that cannot run
+# ---------------------------------------------------------------------------
+
+test agreement-missing-netlist {a missing netlist fails with one line} -body {
+    lassign [check_command missing_netlist --netlists [makeDirectory no_netlists]] code output errors
+    list $code [llength [split $errors \n]] [string match *PASS* $output] $errors
+} -match glob -result {1 1 0 {agreement: no netlist */ota.spice}}
+
+test agreement-missing-fit {a missing fit fails with one line} -body {
+    refused missing_fit --fits [makeDirectory no_fits]
+} -match glob -result {1 1 0 {agreement: predict: no fit */nfet_01v8_tt.tcl}}
+
+test agreement-missing-sizing {a missing sizing fails with one line} -body {
+    refused missing_sizing --sizing [file join $root tests cases sizing absent.tcl]
+} -match glob -result {1 1 0 {agreement: sizing: cannot read */absent.tcl}}
+
+test agreement-no-ngspice {ngspice missing from PATH fails with one line} -setup {
+    set saved $env(PATH)
+    set env(PATH) [makeDirectory empty_path]
+} -body {
+    refused no_ngspice
+} -cleanup {
+    set env(PATH) $saved
+} -result {1 1 0 {agreement: ngspice: not found on PATH}}
+
+test agreement-garbled-value {a printed value that is no number fails with one line} -body {
+    stand_in garbled_value garbled_value.txt
+} -result {1 1 0 {agreement: ngspice: gm_1 = '1.8e-08x' is no number}}
+
+test agreement-garbled-line {a printout without name = value lines fails with one line} -body {
+    stand_in garbled_line garbled_line.txt
+} -result {1 1 0 {agreement: ngspice: the run printed no figure}}
+
+test agreement-missing-value {a printout that lacks one figure fails with one line} -body {
+    stand_in one_value one_value.txt
+} -result {1 1 0 {agreement: the gm run printed no gm_2}}
+
+test agreement-silent {a run that prints nothing fails with one line} -body {
+    stand_in silent empty.txt
+} -result {1 1 0 {agreement: ngspice: the run printed no figure}}
+
+test agreement-bad-option {an unknown option fails with one line} -body {
+    refused bad_option --stages 16
+} -match glob -result {1 1 0 {agreement: usage: *}}
+
+cleanupTests

@@ -4,13 +4,17 @@ Wranel is a 16-stage passive silicon cochlea filter bank on SKY130 (sky130A) wit
 
 The cells drawn and signed off so far are `ota`, `mimpair` and `section`. The fluid resistor `cres`, the bias-line segment `biasseg`, the `stage` and `cascade16` exist as schematics.
 
-wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its commands are listed below. doc/fit.rst gives the committed fits and doc/sizing.rst the sizing rules and the baseline.
+wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its commands are listed below. doc/fit.rst gives the committed fits, doc/sizing.rst the sizing rules and the baseline, and doc/predict.rst the predictions, the ideal cascade and the agreement check.
 
 | Command              | Reads                                 | Writes                                         |
 |----------------------|---------------------------------------|------------------------------------------------|
 | `bin/wranel fit`     | device, corner                        | kappa, I0 and UT in tests/cases/fit/           |
 | `bin/wranel size`    | design/cochlea.tcl, the tt fits       | the sizing dictionary build/sizing/cochlea.tcl |
 | `bin/wranel netlist` | build/sizing/cochlea.tcl              | one SPICE file a cell in build/spice/          |
+| `bin/wranel ideal`   | the sizing, `--stages N`              | roll-off, phase and peak step of the ideal cascade |
+| `bin/wranel predict` | the sizing, the fits at `--corner`    | gm and Req at `--ib`, or every tap's peak      |
+
+checks/agreement.tcl holds wranel's gm, Req and tap peaks within 25% of ngspice on the netlists of build/spice, at 2 nA and 12 nA in both orders and on the 16 taps of the cascade. `make test` runs it, and `make agreement` runs it alone.
 
 design/cochlea.tcl holds only the targets: the tap 1 and tap 16 peaks, the stage count, the linear range, the capacitor budget, Q and alpha. Every size follows from them, and both the netlists and the Magic Tcl generators in layout/ read the one sizing dictionary.
 
@@ -23,11 +27,12 @@ The commands below build and test the project from its root. CI runs the first t
 | Command     | Result                                                                  |
 |-------------|-------------------------------------------------------------------------|
 | `make`      | the sizing, every netlist (build/spice/) and every layout (build/gds/)  |
-| `make test` | `signoff run signoff/cochlea.toml`, then every tcltest case             |
+| `make test` | `signoff run signoff/cochlea.toml`, the agreement check, then every tcltest case |
+| `make agreement` | the agreement check alone                                          |
 | `make mc`   | 300 Monte Carlo samples of each bench at tt, outside CI (build/mc/)     |
 | `make fit`  | the six device fits in tests/cases/fit, from `bin/wranel fit`           |
 
-`make test` ends with the line `N passed, N failed`, and fails when sign-off fails or a case fails that tests/misses.txt does not list. `.ci/run` installs what is missing, calls `make test`, and prints signoff/pending and tests/misses.txt.
+`make test` ends with the line `N passed, N failed`, and fails when sign-off fails, the agreement check fails, or a case fails that tests/misses.txt does not list. `.ci/run` installs what is missing, calls `make test`, and prints signoff/pending and tests/misses.txt.
 
 ## 2 Sign-off
 
@@ -40,7 +45,7 @@ The tools below must be on PATH.
 | Tool              | Use                                                |
 |-------------------|----------------------------------------------------|
 | tclsh with tcllib | wranel, sizing checks, tcltest                     |
-| ngspice           | benches, and the tests' own simulations            |
+| ngspice           | benches, agreement check and test decks            |
 | magic             | layout generators, DRC and extraction              |
 | netgen            | LVS                                                |
 | klayout           | DRC with the kit's deck                            |
