@@ -20,7 +20,10 @@ existed, runs D to F of commit c428e23, which added the hd3 bench, run G
 of commit ff09bff, runs H to J of commit f9304d1, which added wranel fit, and
 run K of commit 569b826, which added the fits' nanoampere cases, runs M and
 N of commit b9dd9be, which added wranel size and netlist, run O of
-commit c7229cd and run P of commit 2676ed8.
+commit c7229cd, run P of commit 2676ed8, and runs Q and R of commit
+4fc3607, which added wranel ideal and predict, the agreement check and the
+fault ut_for_ut_over_kappa, and run S, a timing of the peak step outside
+CI.
 
 - Run A: ``.ci/run`` on a fresh clone of main, with an empty HOME and
   ``taskset -c 0,1`` (2 cores). Wall time from bash ``time``.
@@ -52,6 +55,15 @@ commit c7229cd and run P of commit 2676ed8.
   ``taskset -c 2,3``, each timed by /usr/bin/time.
 - Run O: ``.ci/run`` on a fresh clone of commit c7229cd, as run M.
 - Run P: ``.ci/run`` on a fresh clone of commit 2676ed8, as run M.
+- Run Q: ``.ci/run`` on a fresh clone of commit 4fc3607, as run M. Check
+  times from its report.json.
+- Run R: ``tclsh checks/agreement.tcl`` alone in the clone of run Q, after
+  it, under ``taskset -c 0,1``, timed by bash ``time``.
+- Run S: on the netlists of commit c42fc29, one ngspice deck of cascade16
+  with an AC run from 20 Hz to 40 kHz at 100 points a decade and the peak
+  step of all 16 taps, run by ``ngspice -b`` with nothing else running,
+  once with the loop of that commit's peak step and once in vector form,
+  timed by bash ``time``.
 
 1.2 Steps
 ---------
@@ -216,6 +228,26 @@ commit c7229cd and run P of commit 2676ed8.
      - not timed
      - 250.0
      - P
+   * - agreement check, five ngspice runs (``tclsh checks/agreement.tcl``)
+     - not timed
+     - 49.9
+     - R
+   * - signoff faults, mim_spacing and ut_for_ut_over_kappa
+     - not timed
+     - 96.1
+     - Q
+   * - signoff spec, hd3 bench at 3 corners and 30 samples
+     - not timed
+     - 130.4
+     - Q
+   * - tcltest, 284 cases
+     - not timed
+     - 152
+     - Q
+   * - ``.ci/run``, whole, with the agreement check
+     - not timed
+     - 431.2
+     - Q
    * - ``make mc``, hd3 bench, 300 samples (outside CI)
      - 380
      - not timed
@@ -248,3 +280,13 @@ itself takes a third of a second, because its ladder model is solved in
 Tcl without ngspice. Most of the new time is tests/netlist.test, whose
 operating point of the whole cascade16 (2,349 kit devices) takes
 about 30 s of one core.
+
+Run Q used 540 s of user time and 24 s of system time, about 9.4
+CPU-minutes, and took 181 s longer than run P. The agreement check runs
+three times in it: once in ``make test`` and twice in the faults check,
+on a clean copy and on the patched one, about 47 s of one core each (run
+R). Most of each run is the operating point of cascade16. In run S the
+tap peaks took 112.5 s, because the peak step of benches/measure.inc
+looped over the sweep in ngspice's control language, about 15 ms a point
+on a plot of the whole cascade. In vector form the same deck took 36.1 s.
+tcltest took 152 s, against 113 s in run P and 133 s in run O.
