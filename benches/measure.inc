@@ -5,10 +5,16 @@
 * Inputs and results are vectors of the const plot, which every plot sees,
 * so the deck makes its inputs before its first analysis. The steps are:
 *   peak       measure_y over frequency, from the current ac plot
+*   skirt      the high side of the peak that the peak step found last, on
+*              the same measure_y and plot: roll-off from 10 dB to 40 dB
+*              under the peak, and the phase lag from the sweep's first
+*              point to the point 40 dB under the peak
 *   harmonics  runs its own transient and reads $measure_signal over time
 *   greatest   prints $measure_name = the largest of measure_values
+*   least_step prints $measure_name = the least of 100 (f_k/f_(k+1) - 1)
+*              over the peaks measure_values, in tap order
 * A step that fails prints an Error line, and leaves measure_ok at 0 and
-* its results at -1.
+* its results at -1. The figures follow the architecture's section 6.
 
 * ---------------------------------------------------------------------------
 * Peak: global maximum in dB, refined by a parabola in log frequency
@@ -19,6 +25,7 @@ if $measure_not = 0
   set measure_plot = $curplot
   setplot const
   let measure_ok = 0
+  let measure_peaked = 0
   let measure_peak_hz = -1
   let measure_peak_db = -1
   setplot $measure_plot
@@ -42,9 +49,64 @@ if $measure_not = 0
       let measure_peak_hz = 10^(measure_x[measure_top] + measure_shift)
       let measure_peak_db = measure_db[measure_top] - measure_b*measure_b/(4*measure_a)
       let measure_ok = 1
+      let measure_peaked = 1
     else
       echo Error: peak step: the three highest points are flat
     end
+  end
+end
+
+* ---------------------------------------------------------------------------
+* Skirt: roll-off and phase lag on the high side of the last peak
+* ---------------------------------------------------------------------------
+* Each crossing is the first point above the peak's index at or under the
+* level, interpolated in log f from the point before it by the fraction of
+* the dB step; the phase is interpolated by the same fraction. The phase is
+* unwrapped by cph, each step taken as the least, and a step of more than
+* 90 deg up to the 40 dB point means the grid is too coarse to tell a lag
+* from a lead. A sweep with no point 40 dB under the peak gives no figure.
+
+strcmp measure_not $measure skirt
+if $measure_not = 0
+  set measure_plot = $curplot
+  setplot const
+  let measure_ok = 0
+  let measure_rolloff = -1
+  let measure_phase = -1
+  setplot $measure_plot
+* Each test below passes on a true condition, because ngspice takes an if
+* on a missing vector as false
+  if measure_peaked = 1
+    let measure_index = vector(measure_n)
+    let measure_upper = measure_peak_db - 10
+    let measure_lower = measure_peak_db - 40
+    let measure_on = (measure_db le measure_upper)*(measure_index gt measure_top)
+    let measure_at10 = vecmin(measure_on*measure_index + (1 - measure_on)*measure_n)
+    let measure_on = (measure_db le measure_lower)*(measure_index gt measure_top)
+    let measure_at40 = vecmin(measure_on*measure_index + (1 - measure_on)*measure_n)
+    if measure_db[measure_top] gt measure_upper
+      if measure_at40 lt measure_n
+        let measure_f10 = (measure_db[measure_at10 - 1] - measure_upper)/(measure_db[measure_at10 - 1] - measure_db[measure_at10])
+        let measure_x10 = measure_x[measure_at10 - 1] + measure_f10*(measure_x[measure_at10] - measure_x[measure_at10 - 1])
+        let measure_f40 = (measure_db[measure_at40 - 1] - measure_lower)/(measure_db[measure_at40 - 1] - measure_db[measure_at40])
+        let measure_x40 = measure_x[measure_at40 - 1] + measure_f40*(measure_x[measure_at40] - measure_x[measure_at40 - 1])
+        let measure_angle = cph(measure_y)*180/pi
+        let measure_turn = measure_angle[1,measure_at40] - measure_angle[0,measure_at40 - 1]
+        if vecmax(abs(measure_turn)) le 90
+          let measure_rolloff = 30*log10(2)/(measure_x40 - measure_x10)
+          let measure_phase = measure_angle[0] - measure_angle[measure_at40 - 1] - measure_f40*(measure_angle[measure_at40] - measure_angle[measure_at40 - 1])
+          let measure_ok = 1
+        else
+          echo Error: skirt step: the phase moves over 90 deg between two points
+        end
+      else
+        echo Error: skirt step: no point 40 dB under the peak inside the sweep
+      end
+    else
+      echo Error: skirt step: the highest point lies 10 dB under the peak's parabola
+    end
+  else
+    echo Error: skirt step: no peak step found a peak before it
   end
 end
 
@@ -116,5 +178,25 @@ if $measure_not = 0
   else
     let measure_largest = vecmax(measure_values)
     echo $measure_name = $&measure_largest
+  end
+end
+
+* ---------------------------------------------------------------------------
+* Least step: the peak order, printed only when every tap gave a peak
+* ---------------------------------------------------------------------------
+
+strcmp measure_not $measure least_step
+if $measure_not = 0
+  if length(measure_values) lt 2
+    echo Error: least step: $measure_name needs two or more peaks
+  else
+    if vecmin(measure_values) le 0
+      echo Error: least step: $measure_name lacks the peak of one of its taps
+    else
+      let measure_last = length(measure_values) - 1
+      let measure_steps = 100*(measure_values[0,measure_last - 1]/measure_values[1,measure_last] - 1)
+      let measure_least = vecmin(measure_steps)
+      echo $measure_name = $&measure_least
+    end
   end
 end

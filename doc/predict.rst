@@ -121,6 +121,13 @@ At 16 stages the ideal mode also lies within 0.05 points, 0.20 dB/oct and
 2.1 deg of the study printout in tests/fixtures/ideal_ladder_baseline.txt,
 whose coarser crossings the test allows for.
 
+``bin/wranel ideal --spice FILE`` writes the 16-stage ladder as a subcircuit
+with the name and ports of cascade16, made of R, C and G cards, with a
+resistor on each reference port that holds it at its end of the bias line.
+The ac bench runs on it unchanged, and tests/ideal.test holds every figure
+that the bench prints within 2% of wranel's own. doc/cascade_ac.rst gives
+the comparison.
+
 3 Agreement check
 =================
 

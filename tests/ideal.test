@@ -541,6 +541,126 @@ test ideal-ngspice-64 {ngspice's 64-stage figures agree with ideal::report} -bod
 } -result {1 1 1}
 
 # ---------------------------------------------------------------------------
+# Ideal subcircuit in the ac bench
+# ---------------------------------------------------------------------------
+
+set ideal_spice_folder [file join $ideal_runs ac]
+set ideal_spice_cell   [file join $ideal_spice_folder cascade16.spice]
+
+# Element lines between .subckt and .ends of PATH, continuations joined,
+# and the .subckt line itself
+proc ideal_spice_elements {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set head ""
+    set inside 0
+    set elements {}
+    foreach line [split $text \n] {
+        if {[string match +* $line]} {
+            lset elements end "[lindex $elements end] [string range $line 1 end]"
+            continue
+        }
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        if {[string match -nocase .subckt* $line]} {
+            set head $line
+            set inside 1
+        } elseif {[string match -nocase .ends* $line]} {
+            set inside 0
+        } elseif {$inside} {
+            lappend elements $line
+        } else {
+            error "$path: '$line' lies outside the subcircuit"
+        }
+    }
+    return [list $head $elements]
+}
+
+# Figures of benches/ac.sp on the ideal subcircuit of the baseline, run once.
+# The run folder stands for the project's root, so the bench's bias include
+# is the one of the baseline.
+proc ideal_spice_bench {} {
+    if {[info exists ::ideal_spice_printout]} {
+        return $::ideal_spice_printout
+    }
+    set folder $::ideal_spice_folder
+    ideal::write_spice $::base_sizes 16 $::ideal_spice_cell "tests/ideal.test"
+    file mkdir [file join $folder build spice]
+    sizing::replace [file join $folder build spice cascade16_bias.spice] \
+        "[netlist::bench_values $::base_sizes]\n"
+    set text [ngspice::bench [file join $::root benches ac.sp] tt [list $::ideal_spice_cell] $folder]
+    set start [clock milliseconds]
+    set ::ideal_spice_printout [ngspice::measure $folder [ngspice::deck $folder $text]]
+    puts [format "ac bench on the ideal cascade16: %.1f s" \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return $::ideal_spice_printout
+}
+
+test ideal-spice-elements {the ideal subcircuit holds only R, C and G cards on the cascade's ports} -body {
+    ideal::write_spice $base_sizes 16 $ideal_spice_cell "tests/ideal.test"
+    lassign [ideal_spice_elements $ideal_spice_cell] ideal_spice_head ideal_spice_lines
+    set ideal_spice_kinds {}
+    foreach ideal_spice_line $ideal_spice_lines {
+        dict incr ideal_spice_kinds [string toupper [string index $ideal_spice_line 0]]
+    }
+    set ideal_spice_channel [open $ideal_spice_cell]
+    set ideal_spice_first [gets $ideal_spice_channel]
+    close $ideal_spice_channel
+    list $ideal_spice_first [lindex $ideal_spice_head 1] \
+        [expr {[lrange $ideal_spice_head 2 end] eq [netlist::cell_ports $base_sizes cascade16]}] \
+        [lsort -stride 2 $ideal_spice_kinds]
+} -result {{* cascade16.spice written by wranel: tests/ideal.test} cascade16 1 {C 33 G 32 R 19}}
+
+# The ngspice grid is ideal::grid's, so only rounding in the printout and
+# the solver's tolerance part the two.
+test ideal-spice-bench {benches/ac.sp on the ideal subcircuit agrees with ideal::figures within 2%} -body {
+    set ideal_spice_printed [ideal_spice_bench]
+    set ideal_spice_columns [ideal::sweep [ideal::model $base_sizes 16] $sweep]
+    set ideal_spice_wranel [ideal::figures $sweep $ideal_spice_columns]
+    set ideal_spice_rows {}
+    set ideal_spice_tap 0
+    foreach ideal_spice_column $ideal_spice_columns {
+        incr ideal_spice_tap
+        lappend ideal_spice_rows fpk$ideal_spice_tap \
+            [lindex [ideal::peak $sweep $ideal_spice_column] 0]
+    }
+    lappend ideal_spice_rows \
+        peak_step_min_pct [dict get $ideal_spice_wranel peak_step_min_pct] \
+        rolloff12_db_oct  [dict get $ideal_spice_wranel rolloff] \
+        phase16_deg       [dict get $ideal_spice_wranel phase]
+
+    set ideal_spice_lines [list [format "%-18s %12s %12s %10s" figure wranel ngspice relative]]
+    set ideal_spice_outside {}
+    foreach {ideal_spice_name ideal_spice_own} $ideal_spice_rows {
+        set ideal_spice_other [dict get $ideal_spice_printed $ideal_spice_name]
+        set ideal_spice_change [expr {$ideal_spice_other / $ideal_spice_own - 1.0}]
+        lappend ideal_spice_lines [format "%-18s %12.6g %12.6g %+10.1e" \
+            $ideal_spice_name $ideal_spice_own $ideal_spice_other $ideal_spice_change]
+        if {![within $ideal_spice_other $ideal_spice_own 0.02]} {
+            lappend ideal_spice_outside $ideal_spice_name
+        }
+    }
+    foreach ideal_spice_name {tilt_mv a16_offset_mv} {
+        lappend ideal_spice_lines [format "%-18s %12s %12.6g" $ideal_spice_name - \
+            [dict get $ideal_spice_printed $ideal_spice_name]]
+    }
+    puts [join $ideal_spice_lines \n]
+    set ideal_spice_outside
+} -result {}
+
+# The loads hold the reference ports at the ends of the bias line, and only
+# the leakage of rshunt flows down the ladder.
+test ideal-spice-op {the bench's operating point runs on the ideal subcircuit} -body {
+    set ideal_spice_printed [ideal_spice_bench]
+    set ideal_spice_tilt [expr {1000.0 * ([dict get $base_sizes bias vb_first]
+        - [dict get $base_sizes bias vb_last])}]
+    list [within [dict get $ideal_spice_printed tilt_mv] $ideal_spice_tilt 1e-3] \
+        [expr {abs([dict get $ideal_spice_printed a16_offset_mv]) < 0.01}]
+} -result {1 1}
+
+# ---------------------------------------------------------------------------
 # Study printout
 # ---------------------------------------------------------------------------
 
@@ -628,5 +748,21 @@ test ideal-command-no-points {no points a decade is refused} -body {
     lassign [ideal_command --points 0 --sizing $base_sizing] code output errors
     list $code [llength [split $errors \n]] $errors
 } -result {1 1 {wranel: ideal: points a decade '0' is not a whole number of 1 or more}}
+
+test ideal-command-spice {--spice writes the subcircuit after the four lines} -body {
+    set ideal_spice_written [file join $ideal_runs command cascade16.spice]
+    lassign [ideal_command --sizing $base_sizing --spice $ideal_spice_written] \
+        ideal_spice_code ideal_spice_output ideal_spice_errors
+    set ideal_spice_channel [open $ideal_spice_written]
+    set ideal_spice_first [gets $ideal_spice_channel]
+    close $ideal_spice_channel
+    set ideal_spice_lines [split $ideal_spice_output \n]
+    list $ideal_spice_code [expr {[lrange $ideal_spice_lines 0 end-1] eq [base_report 16]}] \
+        [lindex $ideal_spice_lines end] $ideal_spice_errors \
+        [expr {$ideal_spice_first eq "* cascade16.spice written by wranel: bin/wranel ideal\
+            --sizing $base_sizing --spice $ideal_spice_written"}] \
+        [expr {[lindex [ideal_spice_elements $ideal_spice_written] 0]
+            eq [lindex [split [ideal::subcircuit $base_sizes 16] \n] 0]}]
+} -result [list 0 1 "wrote [file join $ideal_runs command cascade16.spice]" {} 1 1]
 
 cleanupTests

@@ -302,15 +302,30 @@ test netlist-cres-ohms {cres at stage 1 and stage 16 bias is the sizing's R with
 # Operating point
 # ---------------------------------------------------------------------------
 
+test netlist-cascade-bias {the bias include holds the references and a guess at every port} -body {
+    set channel [open [file join $folder cascade16_bias.spice]]
+    set bias_text [read $channel]
+    close $channel
+    regexp {\.param iref_hi=(\S+) iref_lo=(\S+)} $bias_text - bias_hi bias_lo
+    set bias_guessed [lsort [regexp -all -inline {v\([A-Z_0-9]+\)} $bias_text]]
+    set bias_ports [lsort [lmap port [lrange [lindex [elements cascade16] 0] 2 end-2] {
+        set port "v($port)"
+    }]]
+    list [string match "* cascade16_bias.spice written by wranel*" $bias_text] \
+        [expr {$bias_hi == [dict get $sizes bias iref_hi]}] \
+        [expr {$bias_lo == [dict get $sizes bias iref_lo]}] \
+        [expr {$bias_guessed eq $bias_ports}] [llength $bias_ports]
+} -result {1 1 1 1 35}
+
 # The cascade at tt with IN at 0.9 V and the reference currents of the
-# sizing. The fluid ladder holds A_16 at IN, and the line tilts down from
-# IREF_HI.
+# sizing, from the bias include. The fluid ladder holds A_16 at IN, and the
+# line tilts down from IREF_HI.
 test netlist-cascade-op {cascade16 runs in ngspice: A_16 at IN, the tilt near its design} -body {
     set ports [lrange [lindex [elements cascade16] 0] 2 end]
     set figures [simulate cascade_op [list \
+        ".include [file join $folder cascade16_bias.spice]" \
         "Vdd VDD 0 1.8" "Vin IN 0 0.9" \
-        "Ihi VDD IREF_HI [dict get $sizes bias iref_hi]" \
-        "Ilo VDD IREF_LO [dict get $sizes bias iref_lo]" \
+        "Ihi 0 IREF_HI {iref_hi}" "Ilo 0 IREF_LO {iref_lo}" \
         "Xcascade [lreplace $ports end end 0] cascade16" \
         ".control" "op" "let offset = v(a_16) - v(in)" \
         "let tilt = v(iref_hi) - v(iref_lo)" "print offset tilt" ".endc"]]

@@ -1,9 +1,10 @@
 # ---------------------------------------------------------------------------
-# ideal.tcl  Ideal-element cascade, roll-off and phase of its taps
+# ideal.tcl  Ideal-element cascade, its tap figures and SPICE cell
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] cascade.tcl]
 source [file join [file dirname [info script]] sizing.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval ideal {
     # Sweep of the ac bench, Hz
@@ -243,6 +244,70 @@ proc ideal::least_step {peaks} {
         }
     }
     return $least
+}
+
+# ---------------------------------------------------------------------------
+# SPICE
+# ---------------------------------------------------------------------------
+
+# Card of one element, its nodes and value in columns
+proc ideal::card {name nodes value} {
+    set line [format %-9s $name]
+    foreach node $nodes {
+        append line [format %-9s $node]
+    }
+    return "$line[format %.10g $value]"
+}
+
+# Subcircuit of the ideal cascade of STAGES at the map of SIZES, with the
+# name and ports of the transistor cascade of as many stages, so a bench of
+# that cell runs on it unchanged
+proc ideal::subcircuit {sizes stages} {
+    set model [model $sizes $stages]
+    dict set sizes targets stages $stages
+    set name [netlist::cascade_name $sizes]
+    set c1 [dict get $model c1]
+    set c2 [dict get $model c2]
+
+    # A G card drives its current out of its second node, so VSS comes
+    # first and the current g (V(c+) - V(c-)) flows into E or B. E has no
+    # DC path of its own and is held by the rshunt of every deck's options.
+    set lines [list ".subckt $name [netlist::cell_ports $sizes $name]"]
+    set previous IN
+    set k 0
+    foreach section [dict get $model sections] {
+        incr k
+        lappend lines "* section $k" \
+            [card R$k    [list $previous A_$k]      [dict get $section r]] \
+            [card C2_$k  [list A_$k B_$k]           $c2] \
+            [card C1_$k  [list E_$k VSS]            $c1] \
+            [card G1_$k  [list VSS E_$k A_$k B_$k]  [dict get $section g1]] \
+            [card G2_$k  [list VSS B_$k E_$k B_$k]  [dict get $section g2]]
+        set previous A_$k
+    }
+
+    lappend lines "* apex" \
+        [card Rt [list A_$stages T] [dict get $model rt]] \
+        [card Ct [list T VSS]       [dict get $model ct]]
+
+    # Each load holds its reference port at the sizing's end of the bias
+    # line, where the testbench's nodeset puts it.
+    set load_hi [expr {[sizing::number $sizes {bias vb_first}]
+        / [sizing::number $sizes {bias iref_hi}]}]
+    set load_lo [expr {[sizing::number $sizes {bias vb_last}]
+        / [sizing::number $sizes {bias iref_lo}]}]
+    lappend lines "* reference loads" \
+        [card Rref_hi [list IREF_HI VSS] $load_hi] \
+        [card Rref_lo [list IREF_LO VSS] $load_lo] \
+        ".ends $name"
+    return [join $lines \n]
+}
+
+# Write the subcircuit of STAGES at SIZES to PATH, its first line naming
+# COMMAND, and return PATH
+proc ideal::write_spice {sizes stages path command} {
+    set text [subcircuit $sizes $stages]
+    sizing::replace $path "* [file tail $path] written by wranel: $command\n\n$text\n"
 }
 
 # ---------------------------------------------------------------------------

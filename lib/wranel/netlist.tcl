@@ -13,6 +13,9 @@ namespace eval netlist {
         biasseg {T0 T1 VSS}
         stage   {AP A B VB VDD VSS}
     }
+
+    # DC level of IN, the architecture's section 1.1
+    variable common_mode 0.9
 }
 
 # Name of the cascade cell of SIZES
@@ -206,11 +209,34 @@ proc netlist::cascade {sizes} {
     return [cell $sizes $name $lines]
 }
 
+# Testbench values of the cascade: the reference currents as parameters,
+# and aids to its operating point. From the starting guesses at the ports
+# Newton's method alone converges at tt. Where it does not, source stepping
+# with the KLU solver took 12 s at ss against 45 s for gmin stepping down to
+# gmin = 1e-15 (doc/cascade_ac.rst, run T).
+proc netlist::bench_values {sizes} {
+    variable common_mode
+    set cascade [cascade_name $sizes]
+    set lines [list "* ${cascade}_bias.spice written by wranel: bin/wranel netlist" \
+        "* Reference currents and operating-point aids of the testbench" "" \
+        ".option klu gminsteps=0" \
+        [format ".param iref_hi=%s iref_lo=%s" \
+            [sizing::number $sizes {bias iref_hi}] [sizing::number $sizes {bias iref_lo}]] \
+        [format ".nodeset v(IREF_HI)=%s v(IREF_LO)=%s" \
+            [sizing::number $sizes {bias vb_first}] [sizing::number $sizes {bias vb_last}]] \
+        ".nodeset v(IN)=$common_mode"]
+    for {set k 1} {$k <= [sizing::units $sizes {targets stages}]} {incr k} {
+        lappend lines ".nodeset v(A_$k)=$common_mode v(B_$k)=$common_mode"
+    }
+    return [join $lines \n]
+}
+
 # ---------------------------------------------------------------------------
 # Files
 # ---------------------------------------------------------------------------
 
-# Every cell's file in FOLDER, each written aside and renamed
+# Every cell's file in FOLDER, and the cascade's testbench values, each
+# written aside and renamed
 proc netlist::write {sizes folder} {
     file mkdir $folder
     set cascade [cascade_name $sizes]
@@ -219,5 +245,7 @@ proc netlist::write {sizes folder} {
         set text "[expr {$name eq $cascade ? [cascade $sizes] : [$name $sizes]}]\n"
         lappend written [sizing::replace [file join $folder $name.spice] $text]
     }
+    lappend written [sizing::replace [file join $folder ${cascade}_bias.spice] \
+        "[bench_values $sizes]\n"]
     return $written
 }

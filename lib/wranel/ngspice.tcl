@@ -6,6 +6,7 @@ namespace eval ngspice {
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable pdk      [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     variable options  "rshunt=1e15 gmin=1e-15"
+    variable project  [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # One thread a run, and the kit's HSPICE compatibility for sky130
     variable init {
@@ -136,8 +137,13 @@ proc ngspice::measure {folder deck} {
 
 # Text of a bench deck at CORNER with the project's SPICE cells included
 # from CELLS (paths). Its title stays first and its relative includes are
-# made whole, so it can run from any folder.
-proc ngspice::bench {path corner cells} {
+# made whole, so it can run from any folder. $ROOT in an include stands for
+# ROOT, the project's folder unless given, as it does under signoff.
+proc ngspice::bench {path corner cells {root ""}} {
+    variable project
+    if {$root eq ""} {
+        set root $project
+    }
     if {![file readable $path]} {
         error "ngspice: no bench $path"
     }
@@ -148,9 +154,12 @@ proc ngspice::bench {path corner cells} {
 
     set body {}
     foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^(\s*\.include\s+)"?([^"\s]+)"?\s*$} $line - keyword name]
-                && [file pathtype $name] eq "relative"} {
-            set line "$keyword[file join $folder $name]"
+        if {[regexp -nocase {^(\s*\.include\s+)"?([^"\s]+)"?\s*$} $line - keyword name]} {
+            if {[string match {$ROOT/*} $name]} {
+                set line "$keyword[file join $root [string range $name 6 end]]"
+            } elseif {[file pathtype $name] eq "relative"} {
+                set line "$keyword[file join $folder $name]"
+            }
         }
         lappend body $line
     }

@@ -1,0 +1,5 @@
+Peak order with the least step of 0.09% last
+.param r1 = 620 r2 = 620 r3 = 620 r4 = 620
+.param c1 = 175.905n c2 = 220.655n c3 = 247.928n c4 = 248.374n
+.include four_taps.inc
+.end

@@ -1,0 +1,24 @@
+Skirt too coarse to unwrap the phase
+* ---------------------------------------------------------------------------
+* skirt_coarse.sp  Skirt swept at three points a decade
+* ---------------------------------------------------------------------------
+
+.param cpole = 15.38n
+.include skirt_chain.inc
+
+.control
+ac dec 3 100 10k
+let measure_y = v(y6)/v(x)
+set measure = peak
+.include ../../../benches/measure.inc
+if measure_ok = 1
+  echo peak_hz = $&measure_peak_hz
+  set measure = skirt
+  .include ../../../benches/measure.inc
+  if measure_ok = 1
+    echo rolloff_db_oct = $&measure_rolloff
+    echo phase_deg = $&measure_phase
+  end
+end
+.endc
+.end

@@ -2,7 +2,7 @@
 
 Wranel is a 16-stage passive silicon cochlea filter bank on SKY130 (sky130A) with a 16:1 differential tap readout, for the front end of a hearing instrument. Each stage is a basilar-membrane section of two bump-linearised transconductors (`ota`) and a MiM capacitor pair (`mimpair`), joined along a ladder of CMOS fluid resistors. The repository also holds wranel, the Tcl tool that fits the device model, sizes every cell and writes its netlists.
 
-The cells drawn and signed off so far are `ota`, `mimpair` and `section`. The fluid resistor `cres`, the bias-line segment `biasseg`, the `stage` and `cascade16` exist as schematics.
+The cells drawn and signed off so far are `ota`, `mimpair` and `section`. The fluid resistor `cres`, the bias-line segment `biasseg`, the `stage` and `cascade16` exist as schematics, which sign-off holds to the specification's rows until they are drawn.
 
 wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its commands are listed below. doc/fit.rst gives the committed fits, doc/sizing.rst the sizing rules and the baseline, and doc/predict.rst the predictions, the ideal cascade and the agreement check.
 
@@ -10,15 +10,15 @@ wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its comm
 |----------------------|---------------------------------------|------------------------------------------------|
 | `bin/wranel fit`     | device, corner                        | kappa, I0 and UT in tests/cases/fit/           |
 | `bin/wranel size`    | design/cochlea.tcl, the tt fits       | the sizing dictionary build/sizing/cochlea.tcl |
-| `bin/wranel netlist` | build/sizing/cochlea.tcl              | one SPICE file a cell in build/spice/          |
-| `bin/wranel ideal`   | the sizing, `--stages N`              | roll-off, phase and peak step of the ideal cascade |
+| `bin/wranel netlist` | build/sizing/cochlea.tcl              | one SPICE file a cell in build/spice/, and the cascade's testbench values |
+| `bin/wranel ideal`   | the sizing, `--stages N`              | roll-off, phase and peak step of the ideal cascade, and with `--spice FILE` its subcircuit |
 | `bin/wranel predict` | the sizing, the fits at `--corner`    | gm and Req at `--ib`, or every tap's peak      |
 
 checks/agreement.tcl holds wranel's gm, Req and tap peaks within 25% of ngspice on the netlists of build/spice, at 2 nA and 12 nA in both orders and on the 16 taps of the cascade. `make test` runs it, and `make agreement` runs it alone.
 
 design/cochlea.tcl holds only the targets: the tap 1 and tap 16 peaks, the stage count, the linear range, the capacitor budget, Q and alpha. Every size follows from them, and both the netlists and the Magic Tcl generators in layout/ read the one sizing dictionary.
 
-The benches are plain ngspice decks in benches/. The hd3 bench (benches/hd3.sp) measures the section's HD3 at its resonance, and the peak, harmonic and worst-case steps that the benches share live in benches/measure.inc. doc/hd3.rst gives its figures.
+The benches are plain ngspice decks in benches/. The hd3 bench (benches/hd3.sp) measures the section's HD3 at its resonance. The ac bench (benches/ac.sp) reads the velocity of all 16 taps of cascade16 in one AC run, and the supply bench (benches/supply.sp) its supply current, on cascade16 alone until the top cell exists. The peak, skirt, harmonic, worst-case and peak-order steps that the benches share live in benches/measure.inc. doc/hd3.rst and doc/cascade_ac.rst give their figures.
 
 ## 1 Commands
 
