@@ -82,25 +82,34 @@ proc agreement::req_deck {sizes corner folder amps} {
         [points req "-1/real(i(vp))" $amps $units] .endc]]
 }
 
-# cascade with IN at the common mode and the sizing's reference currents;
-# each tap's velocity peak by the benches' peak step
+# cascade with IN at the common mode, fed as the ac bench feeds it from the
+# testbench values that wranel netlist writes beside the cells; each tap's
+# velocity peak by the benches' peak step. Only the ports are saved, because
+# the peak step took 36 s on a plot of every node (doc/ci_budget.rst, run S).
 proc agreement::peaks_deck {sizes corner folder root} {
     variable middle
     variable sweep
     lassign $sweep per_decade low high
     set cascade [netlist::cascade_name $sizes]
     set ports [netlist::cell_ports $sizes $cascade]
+    set bias [file join $folder ${cascade}_bias.spice]
+    if {![file readable $bias]} {
+        error "agreement: no testbench values $bias"
+    }
     set taps {}
+    set saved {}
     for {set k 1} {$k <= [sizing::units $sizes {targets stages}]} {incr k} {
         lappend taps $k
+        lappend saved v(A_$k) v(B_$k)
     }
     return [deck "Tap peaks of $cascade for the agreement check" $corner $folder \
         [netlist::cells $sizes] [list \
+        ".include [file normalize $bias]" \
         "Vdd VDD 0 {vdd}" "Vin IN 0 dc $middle ac 1" \
-        "Ihi VDD IREF_HI [sizing::number $sizes {bias iref_hi}]" \
-        "Ilo VDD IREF_LO [sizing::number $sizes {bias iref_lo}]" \
+        "Ihi 0 IREF_HI {iref_hi}" "Ilo 0 IREF_LO {iref_lo}" \
         "Xcascade [lreplace $ports end end 0] $cascade" \
         .control \
+        "save $saved" \
         "ac dec $per_decade $low $high" \
         "foreach tap $taps" \
         "  let measure_y = v(a_\$tap) - v(b_\$tap)" \
