@@ -122,10 +122,11 @@ far below the 0.1% that the peak-order row resolves.
 3 Figures
 =========
 
-The rows below are from the signoff run of ``.ci/run`` in run U, on the
-schematic of cascade16. The samples are the 30 fixed-seed mismatch samples
-at tt. Every binding row is met on the schematic, and stays open in
-signoff/pending until the layout of cascade16 is extracted.
+The rows below are from the signoff run of ``.ci/run`` in run V (run U gave
+the same figures), on the schematic of cascade16. The samples are the 30
+fixed-seed mismatch samples at tt. Every binding row is met on the
+schematic, and stays open in signoff/pending until the layout of cascade16
+is extracted.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +209,35 @@ every corner (697.9 Hz to 656.3 Hz at tt) and in the worst sample (674.3 Hz
 to 661.3 Hz). There the taps near the apex pair up, as the architecture's
 section 2 warns, and the ideal cascade gives 6.7% for the same pair. The
 samples spread the least step with a sigma of 1.77 points about its mean.
+
+The same benches at tt over 300 fixed-seed samples (run W, as ``make mc``
+runs them) give the worst figures below. The least step of the first 30
+samples is also the least of all 300.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - Figure
+     - Limit
+     - Worst of 300
+     - Range
+   * - peak_step_min_pct
+     - >= 0.1
+     - 1.97 (sample 14)
+     - 1.97 to 13.96
+   * - rolloff12_db_oct
+     - >= 40
+     - 44.92 (sample 166)
+     - 44.92 to 48.07
+   * - phase16_deg
+     - >= 540
+     - 650.6 (sample 126)
+     - 650.6 to 669.2
+   * - idd_ua
+     - <= 5
+     - 1.332 (sample 44)
+     - 1.269 to 1.332
 
 4 Checks of the measurement
 ===========================

@@ -22,7 +22,9 @@ run K of commit 569b826, which added the fits' nanoampere cases, runs M and
 N of commit b9dd9be, which added wranel size and netlist, run O of
 commit c7229cd, run P of commit 2676ed8, and runs Q and R of commit
 4fc3607, which added wranel ideal and predict, the agreement check and the
-fault ut_for_ut_over_kappa, and run S, a timing of the peak step outside
+fault ut_for_ut_over_kappa, run S, a timing of the peak step outside
+CI, runs T and U of commit 364af90, which added the ac and supply benches of
+cascade16, run V of commit d53ac5d, and run W, their Monte Carlo outside
 CI.
 
 - Run A: ``.ci/run`` on a fresh clone of main, with an empty HOME and
@@ -64,6 +66,21 @@ CI.
   step of all 16 taps, run by ``ngspice -b`` with nothing else running,
   once with the loop of that commit's peak step and once in vector form,
   timed by bash ``time``.
+- Run T: on the tree that became commit 364af90, ``signoff sim
+  signoff/cochlea.toml ac --schematic`` and the same of the supply bench
+  (3 corners and 30 samples, 8 cores), timed by bash ``time``; single runs
+  of the ac bench at tt and ss with and without each of its operating-point
+  aids, timed the same way and by ngspice's ``rusage``; tests/measure.test
+  and tests/ideal.test; and ``tclsh checks/agreement.tcl`` under
+  ``taskset -c 2,3`` on the tree that became commit d53ac5d.
+- Run U: ``.ci/run`` on a fresh clone of commit 364af90, as run M, while
+  run W used the other six cores. Its sign-off ended SIGNOFF FAIL, because
+  the goals of the bench figures erred (commit d53ac5d lists them as open).
+- Run V: ``.ci/run`` on a fresh clone of commit d53ac5d, as run M. Its
+  spec figures equal run U's.
+- Run W: ``signoff sim signoff/cochlea.toml ac --corner tt --samples 300``
+  and the same of the supply bench, as ``make mc`` runs them, on the tree
+  of commit 364af90 under ``taskset -c 2-7``, timed by /usr/bin/time.
 
 1.2 Steps
 ---------
@@ -252,6 +269,54 @@ CI.
      - 380
      - not timed
      - F
+   * - ac bench, 3 corners and 30 samples, schematic (8 cores)
+     - 103
+     - not timed
+     - T
+   * - supply bench, 3 corners and 30 samples, schematic (8 cores)
+     - 60
+     - not timed
+     - T
+   * - agreement check, with the cascade's testbench values
+     - not timed
+     - 33.3
+     - T
+   * - signoff spec, hd3, ac and supply benches at 3 corners and 30 samples
+     - not timed
+     - 634
+     - U
+   * - tcltest, 305 cases
+     - not timed
+     - 143
+     - U
+   * - ``.ci/run``, whole, with the ac and supply benches
+     - not timed
+     - 940.7
+     - U
+   * - signoff spec, hd3, ac and supply benches at 3 corners and 30 samples
+     - not timed
+     - 673
+     - V
+   * - signoff faults, mim_spacing and ut_for_ut_over_kappa
+     - not timed
+     - 71
+     - V
+   * - tcltest, 305 cases
+     - not timed
+     - 162
+     - V
+   * - ``.ci/run``, whole, with the ac and supply benches
+     - not timed
+     - 944.1
+     - V
+   * - ac bench, 300 samples at tt (outside CI)
+     - 1000
+     - not timed
+     - W
+   * - supply bench, 300 samples at tt (outside CI)
+     - 638
+     - not timed
+     - W
 
 signoff runs its checks side by side, so the whole run is shorter than the sum
 of its checks. Run A used 16.6 s of user time and 1.8 s of system time, about
@@ -290,3 +355,18 @@ tap peaks took 112.5 s, because the peak step of benches/measure.inc
 looped over the sweep in ngspice's control language, about 15 ms a point
 on a plot of the whole cascade. In vector form the same deck took 36.1 s.
 tcltest took 152 s, against 113 s in run P and 133 s in run O.
+
+Run V used 1511 s of user time and 105 s of system time, about 27
+CPU-minutes, and took 944 s on two cores, against 431 s for run Q. The ac
+and supply benches add 66 runs of the whole cascade16 to the spec check. In
+run T the 33 runs of the ac bench used 659 s of user time, about 20 s a run
+or 11 CPU-minutes, against the 20 of the plan's table. The 33 runs of the
+supply bench used 362 s, about 6 CPU-minutes, which with hd3's 4 is over the
+6 that the plan gives the hd3, supply and mux benches together. Most of a
+run is the operating point at ss and in the samples, where Newton's method
+fails from the ports' guesses and source stepping takes over
+(doc/cascade_ac.rst). Before the testbench values carried their guesses and
+options, gmin stepping took about 50 s a run. The agreement check feeds its
+cascade from the same values and saves only the ports, and took 33.3 s in
+run T against 49.9 s in run R, so the faults check fell from 96 s in run Q
+to 71 s in run V.
