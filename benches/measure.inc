@@ -14,7 +14,7 @@
 *   least_step prints $measure_name = the least of 100 (f_k/f_(k+1) - 1)
 *              over the peaks measure_values, in tap order
 * A step that fails prints an Error line, and leaves measure_ok at 0 and
-* its results at -1. The figures follow the architecture's section 6.
+* its results at -1.
 
 * ---------------------------------------------------------------------------
 * Peak: global maximum in dB, refined by a parabola in log frequency
@@ -103,7 +103,7 @@ if $measure_not = 0
         echo Error: skirt step: no point 40 dB under the peak inside the sweep
       end
     else
-      echo Error: skirt step: the highest point lies 10 dB under the peak's parabola
+      echo Error: skirt step: the highest point lies 10 dB or more under the peak's parabola
     end
   else
     echo Error: skirt step: no peak step found a peak before it

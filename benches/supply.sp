@@ -6,8 +6,8 @@ supply bench of cascade16 alone, until the top cell cochlea exists
 * which come from current sources of the testbench at wranel's values, so
 * VDD's current holds none of them. IN sits at the common mode. The mux,
 * the readout followers and IREF_RD are not here until the top cell is
-* built, so the figure lacks their current (about 400 nA in the budget of
-* the architecture's section 3.1).
+* built, so the figure lacks their current (about 400 nA in the supply
+* budget).
 
 .include "$ROOT/build/spice/cascade16_bias.spice"
 

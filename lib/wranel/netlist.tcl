@@ -14,7 +14,7 @@ namespace eval netlist {
         stage   {AP A B VB VDD VSS}
     }
 
-    # DC level of IN, the architecture's section 1.1
+    # DC level of IN
     variable common_mode 0.9
 }
 
