@@ -14,7 +14,8 @@
 *   least_step prints $measure_name = the least of 100 (f_k/f_(k+1) - 1)
 *              over the peaks measure_values, in tap order
 * A step that fails prints an Error line, and leaves measure_ok at 0 and
-* its results at -1.
+* its results at -1. Each test passes on a true condition, because ngspice
+* takes an if on a missing vector as false.
 
 * ---------------------------------------------------------------------------
 * Peak: global maximum in dB, refined by a parabola in log frequency
@@ -74,8 +75,6 @@ if $measure_not = 0
   let measure_rolloff = -1
   let measure_phase = -1
   setplot $measure_plot
-* Each test below passes on a true condition, because ngspice takes an if
-* on a missing vector as false
   if measure_peaked = 1
     let measure_index = vector(measure_n)
     let measure_upper = measure_peak_db - 10
@@ -173,11 +172,11 @@ end
 
 strcmp measure_not $measure greatest
 if $measure_not = 0
-  if vecmin(measure_values) < 0
-    echo Error: greatest step: $measure_name lacks a figure from one of its runs
-  else
+  if vecmin(measure_values) ge 0
     let measure_largest = vecmax(measure_values)
     echo $measure_name = $&measure_largest
+  else
+    echo Error: greatest step: $measure_name lacks a figure from one of its runs
   end
 end
 
@@ -187,16 +186,16 @@ end
 
 strcmp measure_not $measure least_step
 if $measure_not = 0
-  if length(measure_values) lt 2
-    echo Error: least step: $measure_name needs two or more peaks
-  else
-    if vecmin(measure_values) le 0
-      echo Error: least step: $measure_name lacks the peak of one of its taps
-    else
+  if length(measure_values) ge 2
+    if vecmin(measure_values) gt 0
       let measure_last = length(measure_values) - 1
       let measure_steps = 100*(measure_values[0,measure_last - 1]/measure_values[1,measure_last] - 1)
       let measure_least = vecmin(measure_steps)
       echo $measure_name = $&measure_least
+    else
+      echo Error: least step: $measure_name lacks the peak of one of its taps
     end
+  else
+    echo Error: least step: $measure_name needs two or more peaks
   end
 end

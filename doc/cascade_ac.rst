@@ -292,10 +292,11 @@ below.
      - 314.57
      - 1
 
-Six more cases must give no figure, and do: a sweep that ends before the
-40 dB point, a tap peaking at the sweep's edge, a single tap, a phase grid
-of 3 points a decade (205 deg between points), a skirt step after a peak
-step that found nothing, and a skirt step with no peak step before it. A
+Seven more cases must give no figure, and do: a sweep that ends before the
+40 dB point, a tap peaking at the sweep's edge, a single tap, a peak order
+with no peaks vector, a phase grid of 3 points a decade (205 deg between
+points), a skirt step after a peak step that found nothing, and a skirt
+step with no peak step before it. A
 printed figure that is no number is refused by the reader of the runs.
 
 On a response that is not symmetric in log f the parabola reads the peak

@@ -99,31 +99,21 @@ proc control {sweep file vectors} {
         "wrdata $file [join $vectors]" .endc .end
 }
 
-# Cards of section K: C2 from A_k to B_k, C1 from E_k to ground, g1 pushing
-# g1 (V(A) - V(B)) into E_k and g2 pushing g2 (V(E) - V(B)) into B_k
-proc section_cards {k c1 c2 g1 g2} {
-    list "C2_$k a$k b$k $c2" "C1_$k e$k 0 $c1" \
-        "G1_$k 0 e$k a$k b$k $g1" "G2_$k 0 b$k e$k b$k $g2"
-}
-
-# Deck of the cascade MODEL that writes every tap to taps.txt. The
-# operating point is skipped, because E_k and B_k have no DC path.
-proc cascade_deck {model} {
-    set c1 [dict get $model c1]
-    set c2 [dict get $model c2]
-    set count [llength [dict get $model sections]]
-    set lines [list "ideal cascade of $count stages" ".option noopac" "V1 in 0 dc 0 ac 1"]
-    set node in
-    set k 0
+# Deck of the ideal subcircuit of STAGES at the baseline, which writes every
+# tap to taps.txt. The operating point is skipped, because E_k and B_k have
+# no DC path in a deck without the options of ngspice::header.
+proc cascade_deck {stages} {
+    set sizes $::base_sizes
+    dict set sizes targets stages $stages
+    set name [netlist::cascade_name $sizes]
+    set ports [netlist::cell_ports $sizes $name]
     set taps {}
-    foreach section [dict get $model sections] {
-        incr k
-        lappend lines "R$k $node a$k [dict get $section r]"
-        lappend lines {*}[section_cards $k $c1 $c2 [dict get $section g1] [dict get $section g2]]
-        lappend taps "v(a$k)-v(b$k)"
-        set node a$k
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend taps "v(a_$k)-v(b_$k)"
     }
-    lappend lines "Rt a$count t [dict get $model rt]" "Ct t 0 [dict get $model ct]"
+    set lines [list "ideal cascade of $stages stages" ".option noopac" \
+        [ideal::subcircuit $::base_sizes $stages] \
+        "Vdd VDD 0 1.8" "V1 IN 0 dc 0 ac 1" "Xcascade [lreplace $ports end end 0] $name"]
     lappend lines {*}[control "dec 100 20 40k" taps.txt $taps]
     return [join $lines \n]
 }
@@ -154,8 +144,7 @@ proc read_wrdata {path count} {
 proc ngspice_taps {stages} {
     if {![info exists ::ngspice_runs($stages)]} {
         set folder [file join $::ideal_runs cascade$stages]
-        set model [ideal::model $::base_sizes $stages]
-        ngspice::run $folder [ngspice::deck $folder [cascade_deck $model]]
+        ngspice::run $folder [ngspice::deck $folder [cascade_deck $stages]]
         set ::ngspice_runs($stages) [read_wrdata [file join $folder taps.txt] $stages]
     }
     return $::ngspice_runs($stages)
@@ -471,16 +460,16 @@ test ideal-report-missing {a tap whose peak lies outside the sweep is an error} 
 # ngspice
 # ---------------------------------------------------------------------------
 
-# One section with g1 = 2 g2 driven from A_1, so a swap of g1 and g2 shows.
-# Its impedance is -1/I(V1).
+# One section of the ideal subcircuit with g1 = 2 g2 driven from A_1, so a
+# swap of g1 and g2 shows. Its impedance is -1/I(V1).
 test ideal-ngspice-section {the deck's section is 1/g2 + 1/(s C2) + g1/(s^2 C1 C2)} -body {
     set c1 4e-12
     set c2 9e-12
     set g1 2e-7
     set g2 1e-7
     set folder [file join $ideal_runs section]
-    set text [join [list "ideal section" ".option noopac" "V1 a1 0 dc 0 ac 1" \
-        {*}[section_cards 1 $c1 $c2 $g1 $g2] \
+    set text [join [list "ideal section" ".option noopac" "V1 A_1 0 dc 0 ac 1" "Vss VSS 0 0" \
+        {*}[ideal::section_cards 1 $c1 $c2 $g1 $g2] \
         {*}[control "dec 10 20 40k" section.txt {i(v1)}]] \n]
     ngspice::run $folder [ngspice::deck $folder $text]
     lassign [read_wrdata [file join $folder section.txt] 1] frequencies columns

@@ -294,6 +294,16 @@ test measure-order-one-tap {a single tap gives no order} -body {
         [error_logged order_one_tap "Error: least step:*two or more*"]
 } -result {1 0 1}
 
+test measure-order-no-values {a peak order with no peaks vector gives no figure} -body {
+    list [catch {figures order_no_values}] [expr {"peak_step_min_pct" in [printed order_no_values]}] \
+        [error_logged order_no_values "Error: least step:*two or more*"]
+} -result {1 0 1}
+
+test measure-worst-no-values {a worst of runs with no values vector gives no figure} -body {
+    list [catch {figures worst_no_values}] [expr {"hd3_pct" in [printed worst_no_values]}] \
+        [error_logged worst_no_values "Error: greatest step:*"]
+} -result {1 0 1}
+
 test measure-garbled-figure {a figure line that is no number is refused} -body {
     list [catch {figures garbled_rolloff} skirt_message] $skirt_message
 } -result {1 {ngspice: rolloff12_db_oct = '4x.1' is no number}}

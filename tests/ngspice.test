@@ -84,6 +84,16 @@ test ngspice-bench-includes {a bench's relative include is made whole} -body {
         [regexp -line "^\\s*\\.include [file join $root benches measure.inc]\$" $text]
 } -result {{hd3 bench of the section} 1}
 
+test ngspice-bench-root {$ROOT in a bench's include is the project's folder, or the one given} -body {
+    set bench_ac [file join $root benches ac.sp]
+    set bench_given [file join $runs elsewhere]
+    list [regexp -line "^\\.include [file join $root build spice cascade16_bias.spice]\$" \
+            [ngspice::bench $bench_ac tt {}]] \
+        [regexp -line "^\\.include [file join $bench_given build spice cascade16_bias.spice]\$" \
+            [ngspice::bench $bench_ac tt {} $bench_given]] \
+        [string match {*$ROOT*} [ngspice::bench $bench_ac tt {}]]
+} -result {1 1 0}
+
 test ngspice-bench-no-cell {a bench with a missing cell netlist fails} -body {
     ngspice::bench [file join $root benches hd3.sp] tt [file join $runs none.spice]
 } -returnCodes error -match glob -result {ngspice: no cell netlist *none.spice}

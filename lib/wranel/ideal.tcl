@@ -259,6 +259,16 @@ proc ideal::card {name nodes value} {
     return "$line[format %.10g $value]"
 }
 
+# Cards of section K between A_k, B_k, E_k and VSS. A G card drives its
+# current out of its second node, so VSS comes first and the current
+# g (V(c+) - V(c-)) flows into E or B.
+proc ideal::section_cards {k c1 c2 g1 g2} {
+    list [card C2_$k [list A_$k B_$k]          $c2] \
+        [card C1_$k  [list E_$k VSS]           $c1] \
+        [card G1_$k  [list VSS E_$k A_$k B_$k] $g1] \
+        [card G2_$k  [list VSS B_$k E_$k B_$k] $g2]
+}
+
 # Subcircuit of the ideal cascade of STAGES at the map of SIZES, with the
 # name and ports of the transistor cascade of as many stages, so a bench of
 # that cell runs on it unchanged
@@ -269,20 +279,16 @@ proc ideal::subcircuit {sizes stages} {
     set c1 [dict get $model c1]
     set c2 [dict get $model c2]
 
-    # A G card drives its current out of its second node, so VSS comes
-    # first and the current g (V(c+) - V(c-)) flows into E or B. E has no
-    # DC path of its own and is held by the rshunt of every deck's options.
+    # E has no DC path of its own and is held by the rshunt of every deck's
+    # options.
     set lines [list ".subckt $name [netlist::cell_ports $sizes $name]"]
     set previous IN
     set k 0
     foreach section [dict get $model sections] {
         incr k
         lappend lines "* section $k" \
-            [card R$k    [list $previous A_$k]      [dict get $section r]] \
-            [card C2_$k  [list A_$k B_$k]           $c2] \
-            [card C1_$k  [list E_$k VSS]            $c1] \
-            [card G1_$k  [list VSS E_$k A_$k B_$k]  [dict get $section g1]] \
-            [card G2_$k  [list VSS B_$k E_$k B_$k]  [dict get $section g2]]
+            [card R$k [list $previous A_$k] [dict get $section r]] \
+            {*}[section_cards $k $c1 $c2 [dict get $section g1] [dict get $section g2]]
         set previous A_$k
     }
 
