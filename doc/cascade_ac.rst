@@ -123,7 +123,9 @@ far below the 0.1% that the peak-order row resolves.
 =========
 
 The rows below are from the signoff run of ``.ci/run`` in run V (run U gave
-the same figures), on the schematic of cascade16. The samples are the 30
+the same figures), on the schematic of cascade16 with the fluid resistor as
+first built. doc/cres.rst, section 3, gives the same rows for the repaired
+fluid resistor. The samples are the 30
 fixed-seed mismatch samples at tt. Every binding row is met on the
 schematic, and stays open in signoff/pending until the layout of cascade16
 is extracted.

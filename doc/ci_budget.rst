@@ -25,7 +25,8 @@ commit c7229cd, run P of commit 2676ed8, and runs Q and R of commit
 fault ut_for_ut_over_kappa, run S, a timing of the peak step outside
 CI, runs T and U of commit 364af90, which added the ac and supply benches of
 cascade16, run V of commit d53ac5d, and run W, their Monte Carlo outside
-CI.
+CI. Runs X to AG belong to the cres bench and the repair of the fluid
+resistor (doc/cres.rst), on the tree of its commit unless stated.
 
 - Run A: ``.ci/run`` on a fresh clone of main, with an empty HOME and
   ``taskset -c 0,1`` (2 cores). Wall time from bash ``time``.
@@ -78,6 +79,35 @@ CI.
   the goals of the bench figures erred (commit d53ac5d lists them as open).
 - Run V: ``.ci/run`` on a fresh clone of commit d53ac5d, as run M. Its
   spec figures equal run U's.
+- Run X: ``signoff sim signoff/cochlea.toml cres --schematic`` with
+  ``--corner`` tt, ss and ff and ``--samples 30``, and once with
+  ``--samples 300``, on a copy of the tree whose netlists were written from
+  the sizing with ``cres body {nfet VSS pfet T}`` and the copy of the tail
+  at two units, the fluid resistor as first built (8 cores).
+- Run Y: the same on this tree, 3 corners and 30 samples; and with
+  ``--samples 300`` on copies of the tree with the copy of the tail at two
+  and at four units.
+- Run Z: ``signoff sim`` of the ac and supply benches on this tree, 3
+  corners and 30 samples, schematic.
+- Run AA: the cres bench through ngspice::bench at tt on copies of
+  cres.spice with the nfets on the substrate at 6 to 2 and 3 to 1 units,
+  with the nfets on T and the copy of two units, and the same with 0.26 pF
+  from T to VDD; and an AC run of the p-well to deep n-well junction.
+- Run AB: tests/studies/tap8_harmonics.tcl ``--variant schematic`` on the
+  copy of run X.
+- Run AC: tests/studies/tap8_harmonics.tcl ``--variant schematic`` and
+  ``--variant ideal`` on this tree.
+- Run AD: the mismatch study of the fluid resistor, decks with a VB
+  reference of two units, sensitivities of ln R to each group's gates and
+  Monte Carlo with mismatch in one group alone, seeds 1 to 30 and 1 to 300,
+  on the cell as first built; and ``ideal_ladder.py baseline --samples 60``
+  at the sigmas of doc/cres.rst, section 6.
+- Run AE: the kit's operating point of the cres with its followers at the
+  stage 1 and stage 16 bias, its capacitance matrix and the transients of
+  the hand calculation and the swing constants (doc/cres.rst, section 5).
+- Run AF: tests/cres.test and tests/channel.test on this tree.
+- Run AG: ``signoff run signoff/cochlea.toml --only spec`` on this tree
+  (8 cores), timed by bash ``time``.
 - Run W: ``signoff sim signoff/cochlea.toml ac --corner tt --samples 300``
   and the same of the supply bench, as ``make mc`` runs them, on the tree
   of commit 364af90 under ``taskset -c 2-7``, timed by /usr/bin/time.
@@ -317,6 +347,19 @@ CI.
      - 638
      - not timed
      - W
+   * - cres bench, one run at tt, schematic (1 core)
+     - 10.6
+     - not timed
+     - Y
+   * - signoff spec, hd3, ac, supply and cres benches at 3 corners and 30
+       samples (8 cores)
+     - 268
+     - not timed
+     - AG
+   * - tests/channel.test and tests/cres.test (1 core)
+     - 50
+     - not timed
+     - AF
 
 signoff runs its checks side by side, so the whole run is shorter than the sum
 of its checks. Run A used 16.6 s of user time and 1.8 s of system time, about

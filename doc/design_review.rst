@@ -15,12 +15,15 @@ and layout, through DRC, LVS and extraction under the sign-off command), the
 hd3 bench on the section with its Monte Carlo run (make mc), which covers O4,
 the planted faults mim_spacing and ut_for_ut_over_kappa, wranel fit, wranel
 size and netlist, which write the schematics of cres, biasseg, stage and
-cascade16 from the sizing, wranel ideal and predict, and the agreement
-check (doc/predict.rst). No other bench (ac, supply, dr, mux), no
-guard-ring check or cascade layout, and no crossing exists yet. A row whose test is missing names the open item in signoff/pending that
-keeps it open. For O4 the figures are those of doc/hd3.rst, from the CI run
-and make mc of commit c428e23. Section 1.3 holds the review of the sizing
-change of wranel size.
+cascade16 from the sizing, wranel ideal and predict, the agreement check
+(doc/predict.rst), the ac and supply benches on the schematic of cascade16
+(doc/cascade_ac.rst) and the cres bench (doc/cres.rst). The dr and mux
+benches, the guard-ring check, the cascade's layout and the crossings do
+not exist yet. A row whose test is missing names the open item in
+signoff/pending that keeps it open. For O4 the figures are those of
+doc/hd3.rst, from the CI run and make mc of commit c428e23. Section 1.3
+holds the review of the sizing change of wranel size, and section 1.4 that
+of the fluid resistor's common mode.
 
 1.1 First round
 ---------------
@@ -56,10 +59,10 @@ architecture plan.
        45 MOhm, so the line current is at most 5% of each diode current
        (section 1.5).
      - tests/netlist.test holds the tilt of the cascade16 schematic at tt
-       within 20% of the design value (95.4 mV against 88.6 mV). The
-       agreement check does not hold the tilt. Not built yet: tilt_mv
-       (VB_1 - VB_16) of the ac bench at every corner, open as
-       unbuilt:bench:ac.
+       within 20% of the design value (95.4 mV against 88.6 mV). The ac
+       bench prints tilt_mv at every corner and sample (95.4 mV at tt,
+       94.0 mV to 96.3 mV over 30 samples, run Z of doc/ci_budget.rst). It
+       is a goal that signoff cannot read, open as cochlea:goals:ac.tilt_mv.
    * - O3
      - At the stage 1 current with Sb/Sr = 40, the pfet bias device needs a
        gate below 0 V.
@@ -92,10 +95,11 @@ architecture plan.
        Q and alpha scan. Every tail and current source has at least 32 um2 of
        gate area (sections 1.5 and 2).
      - The sizing dictionary refuses a tail or current source under 32 um2
-       (tests/sizing.test, the ota tail and the cres bias sink). Not built
-       yet: peaks_decrease_mc
-       and 300 samples in make mc, open as unbuilt:bench:ac, unbuilt:bench:mc
-       and cochlea:spec:peaks_decrease*.
+       (tests/sizing.test, the ota tail and the cres bias sink).
+       peaks_decrease_mc is met on the schematic of cascade16 (2.21% in the
+       worst of 30 samples, run Z), and make mc ran 300 samples before the
+       cres repair (1.97%, run W). Open as cochlea:spec:peaks_decrease*
+       until the cascade is extracted.
    * - L2
      - A line-end follower of about 2.2 MOhm output resistance against a
        3.75 MOhm to 5 MOhm line kept only 46% of the tilt. The map moved with
@@ -103,8 +107,8 @@ architecture plan.
      - serious
      - As O2. The line is at least 20 times the small-signal resistance of an
        end diode.
-     - Not built yet: tilt_mv at the three corners and at the crossings. Open
-       as unbuilt:bench:ac and unbuilt:study:crossings.
+     - tilt_mv is 95.4 mV at tt, 95.9 mV at ss and 94.8 mV at ff (run Z).
+       Not built yet: the crossings, open as unbuilt:study:crossings.
    * - L3
      - A quarter C2 on stage 12 leaves 43.7 dB/oct and 659 deg in the ideal
        model, so neither the roll-off nor the phase row catches it. It does
@@ -148,9 +152,9 @@ architecture plan.
        as it lands, and the whole run timed on two cores from build step 5 on
        (section 3.5).
      - doc/ci_budget.rst holds the per-step table of what exists now and
-       the whole .ci/run on two cores (14.3 s, run A of that file). Not
-       built yet: the figures of the benches, Monte Carlo runs and spec
-       faults, each added as it lands.
+       the whole .ci/run on two cores at each issue that adds a bench. Not
+       built yet: the dr and mux benches and the spec faults, each added as
+       it lands.
    * - B4
      - ngspice's default gmin of 1e-12 draws about 1.8 pA from every fluid
        node and puts A_16 about 40 mV below IN in simulation only. The device
@@ -158,8 +162,9 @@ architecture plan.
      - moderate
      - gmin = 1e-15 in the [spice] options (section 6). The sign-off
        configuration sets rshunt=1e15 gmin=1e-15 now.
-     - Not built yet: a16_offset_mv of the ac bench (A_16 against IN at the
-       operating point). Open as unbuilt:bench:ac.
+     - a16_offset_mv of the ac bench is -0.07 mV at tt and -0.107 mV to
+       -0.041 mV over 30 samples (run Z). It is a goal that signoff cannot
+       read, open as cochlea:goals:ac.a16_offset_mv.
    * - F1
      - A bias-line tap opened in layout leaves the gates of one stage
        floating, and ngspice stops on a singular matrix. signoff counts the
@@ -170,7 +175,7 @@ architecture plan.
        now.
      - Not built yet: bias_tap_open_peaks, which must fail its row with a
        figure and not with a crash. Open as unbuilt:fault:bias_tap_open_peaks,
-       which also waits for the cascade and the ac bench.
+       which waits for the cascade's layout.
    * - F2
      - Sb/Sr = 4 made by widths (W = 4 against W = 1) gave 23.9 MOhm against
        51.7 MOhm from the formula, because narrow devices conduct more per
@@ -306,9 +311,12 @@ built wranel size, and are not yet covered by a test that fails on them.
        (stage 16), against 0.2% slowly, and the resistor current showed
        2.2% to 2.9% HD2. The runs held no junction capacitance.
      - moderate
-     - Open. Fewer bias units at the low-current stages or more follower
-       current there, checked with a transient at each stage's f0.
-     - Not built yet: the dr bench, open as unbuilt:bench:dr.
+     - The nfet pair and its diode sit in a p-well on T inside deep n-well,
+       so GN follows the common mode as GP does (section 1.4, T1 and T4).
+     - The cres bench (benches/cres.sp) at tt, ss, ff and over 30 samples:
+       the swing at f0 fell from 10.25% to 0.133% at stage 1 and from 9.87%
+       to 0.115% at stage 16 at tt, 1.06% in the worst sample (doc/cres.rst,
+       runs X and Y).
    * - S5
      - The line was sized at the kit's 2000 Ohm a square over the drawn
        width, 45 MOhm, but the kit's model takes an effective width of
@@ -341,8 +349,13 @@ built wranel size, and are not yet covered by a test that fails on them.
        and 0.92% at stage 16, so 1% falls near 21 mV at stage 16 against the
        plan's 23 mV to 25 mV. Strings of two units did not help.
      - minor
-     - Open. No cause found.
-     - Not built yet: the dr bench, open as unbuilt:bench:dr.
+     - The cause is the kit's ohmic slope at low inversion, not the common
+       mode: the HD3 is the same at f0 and at f0/10 and does not follow the
+       repair. Not changed.
+     - The cres bench prints the channel's HD3 at both stages: 0.84% at
+       stage 16 and 0.52% at stage 1 before the repair, 0.69% and 0.45%
+       after (doc/cres.rst, runs X and Y). The dynamic range at tap 8 is
+       not built yet (unbuilt:bench:dr).
 
 The review found sound, by simulation: the pfet mirror (6.84 nA against
 its sink's 6.86 nA at tt), the nfet and pfet bias gates at tt and at ff,
@@ -352,3 +365,66 @@ the middle of the resistor with two full-tail followers, the line current at
 lowers the least peak step to 3.67% (3.28% over the plan's Q and alpha scan)
 and 3 pF to 2.04% over the scan. Mismatch, layout parasitics, the apex cres
 and the whole cascade's AC response were not checked.
+
+1.4 Fluid resistor's common mode
+--------------------------------
+
+A fresh review of the cres as built and of the work order for its repair
+ran small ngspice decks at tt and 27 C on the sign-off's continuous models.
+Its findings and the test or run that now covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - With 20 mV of common mode at stage 1 R swung 18.7% peak to peak at
+       f0 and 2.16% at f0/10, because GN's diode pole lies near f0. The
+       swing grows with frequency, so the first aim was out of reach.
+     - serious
+     - The aim is 3% at f0 for a one-terminal drive, and GN is bootstrapped
+       in a p-well on T (doc/cres.rst, section 4).
+     - The cres bench's swing figures at stage 1 and 16: 10.25% and 9.87%
+       at f0 before the repair (a one-terminal drive, so 10 mV of common
+       mode), 0.133% and 0.115% after, 1.06% in the worst of 30 samples
+       (runs X and Y).
+   * - T2
+     - Over 30 samples R spread 2.63% (stage 1) and 3.10% (stage 16) sigma,
+       against the 2% of the sizing study.
+     - serious
+     - The dominant devices are found and enlarged where they do not load
+       GN, and the study is run at the measured sigma.
+     - MISMATCH_ROW
+   * - T3
+     - With ideal resistors in place of every cres, tap 8 still read 0.51%,
+       0.76% and 1.01% HD2 at 60, 90 and 120 mV in.
+     - serious
+     - The tap 8 aim is 1.5% HD2 at 90 mV, and the sections' share is
+       measured.
+     - tests/studies/tap8_harmonics.tcl: 0.509%, 0.763% and 1.016% with
+       ideal resistors; 0.943%, 1.075% and 1.319% with the repaired cres,
+       against 4.40%, 6.31% and 8.30% before (doc/cres.rst, section 7).
+   * - T4
+     - GP follows T within 1.1%, and the whole first-order swing is GN
+       lagging T. A follower from T with a level shift gives 10.6% even at
+       DC, and a buffer between the diode and the resistor gates 15.4%.
+     - serious
+     - Any driver of GN keeps the diode inside its loop; the bootstrap needs
+       none.
+     - The cres bench (runs X and Y) and the estimate of
+       predict::cres_swing, which tests/cres.test holds within 35% of the
+       bench with the nfets on T and on the substrate.
+   * - T5
+     - Driven as plus and minus 10 mV with no common mode the cres showed
+       0.0003% HD2, and read off one terminal's current the swing carries
+       capacitive current of 0.7 of the channel current.
+     - moderate
+     - The bench drives one terminal and takes the channel current from
+       runs at both drive signs and both probe signs.
+     - tests/channel.test runs the bench on a behavioural resistor with
+       1 pF on each terminal, with known swing, HD2 and HD3.

@@ -110,8 +110,8 @@ check measures the rules that set every current.
    * - R
      - alpha/g, made as Rn = Rp = 2R
    * - Fluid-resistor bias Ib,n = Ib,p
-     - Ib m/n, a copy of the tail through a pfet mirror of n units into
-       outputs of m = 2 units
+     - Ib m/n, a copy of twice the tail through a pfet mirror of 2n units
+       into outputs of m = 2 units
    * - Sb/Sr, nfet
      - Rn Ib,n/UT = 6 alpha m/(n kappa)
    * - Sb/Sr, pfet
@@ -123,16 +123,22 @@ check measures the rules that set every current.
    * - R_t
      - one more cres on VB_16, so R_t = R_16
 
-One cres cell serves every stage and the apex. In each cres an nfet of the
-tail's two units on VB_k copies the tail current into a pfet mirror, whose
-outputs of two units feed the nfet bias device on GN and, turned round by an
-nfet mirror, draw the pfet bias current from GP. Every ratio is one of
-parallel units, so the ratio of the fluid-resistor bias to the tail current,
-and with it R_k g_k, is the same at every stage. The mirror's diode takes the
+One cres cell serves every stage and the apex. In each cres an nfet of
+twice the tail's units on VB_k copies twice the tail current into a pfet
+mirror. Its output of two units feeds the nfet bias device on GN, and its
+output of four units, turned round by an nfet mirror of eight to four
+units, draws the pfet bias current from GP. The copy and the mirrors
+behind it hold twice the least units because their mismatch set most of
+R's spread (doc/cres.rst, section 6); the output into GN stays at two
+units, since its drain loads GN. Every ratio is one of parallel units, so
+the ratio of the fluid-resistor bias to the tail current, and with it
+R_k g_k, is the same at every stage. The mirror's diode takes twice the
 most units that keep the least stage at 0.4 nA or more. Sb and Sr are
-parallel units of the unit device, the least counts within 1% of the wanted
-ratio whose Sb keeps the stage with the greatest current at 0.25 nA per unit
-W/L or less.
+parallel units of the unit device, the least counts within 1% of the
+wanted ratio whose Sb keeps the stage with the greatest current at 0.25 nA
+per unit W/L or less. The nfet pair and its diode sit in a p-well on T
+isolated by deep n-well, and the pfet pair and its diode in an n-well on T
+(``cres body``).
 
 The bias line has one res_xhigh_po segment between neighbouring taps. Each
 segment holds the least whole number of resistor units that makes the line
@@ -172,6 +178,8 @@ a case just past and one just inside each.
      - ota tail, every mirror device of cres, end diodes
    * - Ratios of whole units
      - every unit count and string, C2 = Q^2 C1 within 1%, Sb/Sr within 1%
+   * - Bodies of the fluid resistor on T or on their rail
+     - ``cres body``, nfets on T or VSS and pfets on T or VDD
    * - One MiM unit a capacitor or more
      - the capacitor budget
    * - Linear range within the pair's
@@ -214,6 +222,10 @@ Stage  f0, Hz   Peak, Hz  g, nS    Ib, nA   R, MOhm   Ib,n, nA
 16     1144     470       28.7     3.14     104.41    0.419
 =====  =======  ========  =======  =======  ========  ========
 
+Each stage row also holds ``swing``, wranel's estimate of the cres swing at
+the stage's f0, which is 0.136% at every stage of the baseline (doc/cres.rst,
+section 5).
+
 The other sizes of the baseline are listed below.
 
 .. list-table::
@@ -227,7 +239,9 @@ The other sizes of the baseline are listed below.
    * - cres, pfet
      - Sb = 23, Sr = 7 units (3.286 against 3.262)
    * - cres bias
-     - copy of the tail 2 units, pfet mirror 15 to 2 and 2, nfet mirror 2 to 2
+     - copy of the tail 4 units, pfet mirror 30 to 2 and 4, nfet mirror 8 to 4
+   * - cres bodies
+     - nfets on T in deep n-well, pfets on T
    * - alpha of the whole-unit ratios
      - 3.0008
    * - Greatest bias density

@@ -91,7 +91,9 @@ test hd3-section-bad-g {a transconductance of zero fails} -body {
 # g1 and g2, and only the ratios count. It agreed within 7% when it was
 # written; a factor of 2 on either side must fail.
 
-set cells [glob -nocomplain [file join $root build spice *.spice]]
+# The cells alone; the testbench values of other benches stay out
+set cells [lsearch -all -inline -not [glob -nocomplain [file join $root build spice *.spice]] \
+    *_bias.spice]
 
 proc curve {path} {
     set channel [open $path]

@@ -91,16 +91,17 @@ proc wiring {cell} {
 }
 
 # cres: resistor 7 nfet and 7 pfet units in parallel, bias 21 and 23
-# units, a copy of the tail of 2 units, a pfet mirror of 15, 2 and 2 units
-# and an nfet mirror of 2 and 2 units: 34 nfet and 49 pfet units
-test netlist-cres-count {cres holds 34 nfet and 49 pfet units of 4/4} -body {
+# units, all four with their body on T, a copy of twice the tail of 4
+# units, a pfet mirror of 30, 2 and 4 units and an nfet mirror of 8 and 4
+# units: 44 nfet and 66 pfet units
+test netlist-cres-count {cres holds 44 nfet and 66 pfet units of 4/4} -body {
     tally cres
-} -result {{sky130_fd_pr__nfet_01v8 4.0 4.0} 34 {sky130_fd_pr__pfet_01v8 4.0 4.0} 49}
+} -result {{sky130_fd_pr__nfet_01v8 4.0 4.0} 44 {sky130_fd_pr__pfet_01v8 4.0 4.0} 66}
 
 test netlist-cres-wiring {the devices of cres sit on their nets} -body {
     set counts [wiring cres]
     lmap key {
-        {res_n {P GN N VSS}} {res_p {P GP N T}} {bias_n {GN GN T VSS}}
+        {res_n {P GN N T}} {res_p {P GP N T}} {bias_n {GN GN T T}}
         {bias_p {GP GP T T}} {sink {MIRROR VB VSS VSS}}
         {mirror_d {MIRROR MIRROR VDD VDD}} {mirror_n {GN MIRROR VDD VDD}}
         {mirror_p {DOWN MIRROR VDD VDD}} {down_d {DOWN DOWN VSS VSS}}
@@ -108,7 +109,7 @@ test netlist-cres-wiring {the devices of cres sit on their nets} -body {
     } {
         expr {[dict exists $counts $key] ? [dict get $counts $key] : 0}
     }
-} -result {7 7 21 23 2 15 2 2 2 2}
+} -result {7 7 21 23 4 30 2 4 8 4}
 
 # biasseg: 8 units of 52.5/0.35 = 150 squares in series, 1200 squares
 test netlist-biasseg-count {biasseg is 8 res_xhigh_po units of 150 squares in series} -body {
@@ -248,6 +249,23 @@ test netlist-missing-sizing {a missing sizing file writes no file and says one l
     } message]
     list $status [string trim $message] [glob -nocomplain -dir $target *]
 } -match glob -result {1 {wranel: sizing: cannot read */absent.tcl} {}}
+
+test netlist-cres-bench-values {the cres bench reference is 16 units at the first and last tail current per unit} -body {
+    set channel [open [file join $folder cres_bias.spice]]
+    set bias_text [read $channel]
+    close $channel
+    regexp {\.param ref_first=(\S+) ref_last=(\S+) f0_first=(\S+) f0_last=(\S+)} $bias_text - \
+        first last f0_first f0_last
+    set stages [dict get $sizes stages]
+    set units [dict get $sizes ota tail units]
+    list [string match "* cres_bias.spice written by wranel*" $bias_text] \
+        [expr {abs($first / (16 * [dict get [lindex $stages 0] ib] / $units) - 1) < 1e-5}] \
+        [expr {abs($last / (16 * [dict get [lindex $stages end] ib] / $units) - 1) < 1e-5}] \
+        [expr {$f0_first == [dict get [lindex $stages 0] f0]}] \
+        [expr {$f0_last == [dict get [lindex $stages end] f0]}] \
+        [llength [regexp -all -inline -line {^Xreference_\d+ VB VB 0 0 sky130_fd_pr__nfet_01v8 W=4.0 L=4.0$} $bias_text]] \
+        [llength [regexp -all -inline -line {^\.csparam } $bias_text]]
+} -result {1 1 1 1 1 16 4}
 
 # ---------------------------------------------------------------------------
 # Second simulations

@@ -108,7 +108,7 @@ test size-stage-lines {one line a stage in the readable form} -body {
     set lines [size::stage_lines $base_sizes]
     set good 0
     foreach line $lines {
-        incr good [regexp {^stage \d+ f0_hz \S+ peak_hz \S+ g_ns \S+ ib_na \S+ r_mohm \S+$} $line]
+        incr good [regexp {^stage \d+ f0_hz \S+ peak_hz \S+ g_ns \S+ ib_na \S+ r_mohm \S+ swing_pct \S+$} $line]
     }
     list [llength $lines] $good
 } -result {16 16}
@@ -169,12 +169,14 @@ test size-hand-stage16 {stage 16 Ib and R against the hand calculation within 1%
         [within [stage_value $base_sizes 16 fluid] 0.41920e-9 0.01]
 } -result {1 1 1}
 
+# The mirror diode's least count is floor(2 x 3.144 nA/0.4 nA) = 15 units,
+# held twice over with the copy of twice the tail (4 units)
 test size-hand-ratio {whole-unit Sb/Sr against the hand calculation within 1%} -body {
     set cres [dict get $base_sizes cres]
     list [within [expr {double([dict get $cres bias_n units]) / [dict get $cres res_n units]}] 3.0203 0.01] \
         [within [expr {double([dict get $cres bias_p units]) / [dict get $cres res_p units]}] 3.2617 0.01] \
-        [dict get $cres mirror_d units]
-} -result {1 1 15}
+        [dict get $cres mirror_d units] [dict get $cres sink units]
+} -result {1 1 30 4}
 
 test size-hand-line {bias-line resistance and current against the hand calculation within 1%} -body {
     set bias [dict get $base_sizes bias]

@@ -72,6 +72,18 @@ test sizing-sink-area {a fluid-resistor sink of one unit fails} -body {
     refusal sink_area_low
 } -match oneline -result {sizing: cres.sink: gate area 16 um2 is under 32.0 um2}
 
+test sizing-body-missing {a fluid resistor with no nfet body fails} -body {
+    refusal body_missing
+} -match oneline -result {sizing: cres.body.nfet: missing}
+
+test sizing-body-rail {nfets of the fluid resistor on VDD fail} -body {
+    refusal body_rail
+} -match oneline -result {sizing: cres.body.nfet: 'VDD' is not one of T, VSS}
+
+test sizing-body-substrate {nfets of the fluid resistor on the substrate are accepted} -body {
+    refusal body_substrate
+} -result accepted
+
 test sizing-resistor-unit {a bias-line resistor off the unit fails} -body {
     refusal resistor_unit
 } -match oneline -result {sizing: biasseg.resistor.l: 60.0 um is not the unit's 52.5 um*}

@@ -74,7 +74,7 @@ proc agreement::gm_deck {sizes corner folder amps} {
 # each bias device carries the current asked for
 proc agreement::req_deck {sizes corner folder amps} {
     variable middle
-    set units [expr {[sizing::units $sizes {cres sink units}] * [predict::share $sizes]}]
+    set units [expr {[sizing::units $sizes {ota tail units}] * [predict::share $sizes]}]
     return [deck "Resistance of the cres for the agreement check" $corner $folder cres [concat \
         [reference $sizes] \
         [list "Vp P 0 dc $middle ac 0.5" "Vn N 0 dc $middle ac 0.5 180" "Vt T 0 $middle" \

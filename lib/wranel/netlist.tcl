@@ -16,6 +16,9 @@ namespace eval netlist {
 
     # DC level of IN
     variable common_mode 0.9
+
+    # Units of the VB reference of the cres bench
+    variable reference_units 16
 }
 
 # Name of the cascade cell of SIZES
@@ -133,19 +136,22 @@ proc netlist::section {sizes} {
 }
 
 # nfet and pfet in subthreshold ohmic operation between P and N, each with
-# a diode-connected bias device whose source is the tracking node T. The
-# pfet pair sits in its own n-well on T. The bias current is the tail's
-# copy on VB divided down by a pfet mirror of whole units, one output into
-# GN and one turned round by an nfet mirror to draw from GP.
+# a diode-connected bias device whose source is the tracking node T. Both
+# pairs take their body from the sizing: the pfets sit in an n-well on T,
+# the nfets in a p-well on T inside deep n-well. The bias current is the
+# tail's copy on VB divided down by a pfet mirror of whole units, one output
+# into GN and one turned round by an nfet mirror to draw from GP.
 proc netlist::cres {sizes} {
     set cres [dict get $sizes cres]
+    set nbody [dict get $cres body nfet]
+    set pbody [dict get $cres body pfet]
     return [cell $sizes cres [list \
         "* resistor" \
-        [mos res_n P GN N VSS [dict get $cres res_n]] \
-        [mos res_p P GP N T   [dict get $cres res_p]] \
+        [mos res_n P GN N $nbody [dict get $cres res_n]] \
+        [mos res_p P GP N $pbody [dict get $cres res_p]] \
         "* bias devices" \
-        [mos bias_n GN GN T VSS [dict get $cres bias_n]] \
-        [mos bias_p GP GP T T   [dict get $cres bias_p]] \
+        [mos bias_n GN GN T $nbody [dict get $cres bias_n]] \
+        [mos bias_p GP GP T $pbody [dict get $cres bias_p]] \
         "* copy of the tail" \
         [mos sink MIRROR VB VSS VSS [dict get $cres sink]] \
         "* pfet mirror" \
@@ -231,12 +237,36 @@ proc netlist::bench_values {sizes} {
     return [join $lines \n]
 }
 
+# Testbench values of the cres bench: the reference of VB and its current
+# at the first and last stage, and their f0, as parameters and as vectors
+# of the control block. The reference holds many units of the tail's
+# device at the tail's current per unit, so its own mismatch moves R little.
+proc netlist::cres_values {sizes} {
+    variable reference_units
+    set stages [dict get $sizes stages]
+    set per_unit [expr {double($reference_units) / [sizing::units $sizes {ota tail units}]}]
+    set values [list \
+        ref_first [expr {[dict get [lindex $stages 0] ib] * $per_unit}] \
+        ref_last  [expr {[dict get [lindex $stages end] ib] * $per_unit}] \
+        f0_first  [dict get [lindex $stages 0] f0] \
+        f0_last   [dict get [lindex $stages end] f0]]
+    set lines [list "* cres_bias.spice written by wranel: bin/wranel netlist" \
+        "* Reference of VB and the first and last stage values of the cres bench" ""]
+    lappend lines ".param [join [lmap {name value} $values {format %s=%.6g $name $value}]]"
+    foreach {name value} $values {
+        lappend lines ".csparam $name=\{$name\}"
+    }
+    set tail [dict replace [dict get $sizes ota tail] units $reference_units]
+    lappend lines "Iref VDD VB \{ref_first\}" [mos reference VB VB 0 0 $tail]
+    return [join $lines \n]
+}
+
 # ---------------------------------------------------------------------------
 # Files
 # ---------------------------------------------------------------------------
 
-# Every cell's file in FOLDER, and the cascade's testbench values, each
-# written aside and renamed
+# Every cell's file in FOLDER, and the testbench values of the cascade and
+# of the cres bench, each written aside and renamed
 proc netlist::write {sizes folder} {
     file mkdir $folder
     set cascade [cascade_name $sizes]
@@ -247,5 +277,7 @@ proc netlist::write {sizes folder} {
     }
     lappend written [sizing::replace [file join $folder ${cascade}_bias.spice] \
         "[bench_values $sizes]\n"]
+    lappend written [sizing::replace [file join $folder cres_bias.spice] \
+        "[cres_values $sizes]\n"]
     return $written
 }

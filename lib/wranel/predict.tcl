@@ -12,6 +12,20 @@ namespace eval predict {
     # Split of the references between end diodes and line
     variable line_runs      50
     variable line_tolerance 1e-9
+
+    # Fluid resistor's tracking of the common mode: gate capacitances per
+    # 4/4 unit, output conductance over current of the mirror outputs into
+    # GP and GN, and the follower's gain error, from the kit's operating
+    # point at tt at the stage 1 and stage 16 bias (doc/cres.rst, section 5)
+    variable swing_constants {
+        gate         30e-15
+        gate_fixed   21e-15
+        follower     23.7e-15
+        lambda_n     0.17
+        lambda_p     0.017
+        inverse_gain 0.0054
+    }
+    variable swing_drive 0.02
 }
 
 # ---------------------------------------------------------------------------
@@ -38,10 +52,12 @@ proc predict::ota_ratio {sizes} {
         / [sizing::units $sizes {ota input units}]}]
 }
 
-# Fluid-resistor bias over tail current, the pfet mirror's output over
-# its diode
+# Fluid-resistor bias over tail current: the copy of the tail over the
+# tail, times the pfet mirror's output over its diode
 proc predict::share {sizes} {
-    return [expr {double([sizing::units $sizes {cres mirror_n units}]) \
+    return [expr {double([sizing::units $sizes {cres sink units}]) \
+        / [sizing::units $sizes {ota tail units}] \
+        * [sizing::units $sizes {cres mirror_n units}] \
         / [sizing::units $sizes {cres mirror_d units}]}]
 }
 
@@ -183,4 +199,94 @@ proc predict::report {quantity sizes fits amps} {
         }
     }
     error "predict: no quantity '$quantity'"
+}
+
+# ---------------------------------------------------------------------------
+# Common-mode swing of the fluid resistor
+# ---------------------------------------------------------------------------
+
+proc predict::complex_add {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc predict::complex_times {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc predict::complex_over {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+
+proc predict::complex_scale {a factor} {
+    list [expr {[lindex $a 0] * $factor}] [expr {[lindex $a 1] * $factor}]
+}
+
+# Peak-to-peak swing of R over R, driven 20 mV from one terminal at HERTZ,
+# for the cres of SIZES at a stage with tail current TAIL, transconductance
+# G and fluid-resistor bias FLUID. Each bias gate's error against T and
+# T's error against the middle of P and N move the two devices'
+# conductances, in their shares of R.
+proc predict::cres_swing {sizes fits tail g fluid hertz} {
+    variable swing_constants
+    variable swing_drive
+    dict with swing_constants {}
+    foreach kind {nfet pfet} {
+        set kappa($kind) [dict get $fits $kind kappa]
+        set ut($kind) [dict get $fits $kind ut]
+    }
+    foreach name {res_n res_p bias_n bias_p} {
+        set units($name) [sizing::units $sizes [list cres $name units]]
+    }
+    set inputs [expr {[sizing::units $sizes {ota input units}] + [sizing::units $sizes {ota bump units}]}]
+    if {[dict get $sizes cres body pfet] ne "T"} {
+        error "predict: no swing estimate for a cres whose pfets are not on T"
+    }
+
+    # Shares of the conductance by the fits, Rn and Rp
+    set ohms_n [ohmic [dict get $fits nfet] $units(bias_n) $units(res_n)]
+    set ohms_p [ohmic [dict get $fits pfet] $units(bias_p) $units(res_p)]
+    set share_n [expr {$ohms_p / ($ohms_n + $ohms_p)}]
+    set share_p [expr {1 - $share_n}]
+
+    set s [list 0.0 [expr {2 * acos(-1) * $hertz}]]
+    set diode_n [expr {$kappa(nfet) * $fluid / $ut(nfet)}]
+    set diode_p [expr {$kappa(pfet) * $fluid / $ut(pfet)}]
+    set node_n [list $diode_n [expr {[lindex $s 1] * $gate * ($units(bias_n) + $units(res_n))}]]
+    set node_p [list $diode_p [expr {[lindex $s 1] * $gate * ($units(bias_p) + $units(res_p))}]]
+
+    # GN against T: the mirror output's conductance, and with the nfets on
+    # the substrate their fixed gate capacitance. The mirror outputs' drain
+    # capacitance is left out: doubling down_o lowered the bench's swing.
+    if {[dict get $sizes cres body nfet] eq "T"} {
+        set push [list [expr {$lambda_p * $fluid}] 0.0]
+        set error_n [complex_scale [complex_over $push $node_n] [expr {-$kappa(nfet)}]]
+        set load {0.0 0.0}
+    } else {
+        set fixed [expr {$gate_fixed * ($units(bias_n) + $units(res_n))}]
+        set error_n [complex_over [list 0.0 [expr {-[lindex $s 1] * $fixed}]] $node_n]
+        set load [complex_scale [complex_add {1.0 0.0} $error_n] [expr {$fixed / $kappa(nfet)}]]
+    }
+
+    # GP against T: the nfet mirror's output
+    set push [list [expr {$lambda_n * $fluid}] 0.0]
+    set error_p [complex_scale [complex_over $push $node_p] $kappa(pfet)]
+
+    # T against the middle: the followers' gain error, the bias currents they
+    # carry and the gates on T
+    set capacitance [complex_add [list [expr {2 * $inputs * $follower}] 0.0] $load]
+    set offset [expr {$inverse_gain + ($lambda_n + $lambda_p) * $fluid / (2 * $g)}]
+    set track [complex_over {1.0 0.0} [complex_add [list [expr {1 + $offset}] 0.0] \
+        [complex_scale [complex_times $s $capacitance] [expr {1 / (2 * $g)}]]]]
+
+    set gates [complex_add [complex_scale $error_n [expr {$share_n / $ut(nfet)}]] \
+        [complex_scale $error_p [expr {$share_p / $ut(pfet)}]]]
+    set total [complex_add [complex_times $track $gates] \
+        [complex_scale [complex_add $track {-1.0 0.0}] \
+            [expr {$share_n / $ut(nfet) - $share_p / $ut(pfet)}]]]
+    return [expr {$swing_drive * hypot([lindex $total 0], [lindex $total 1])}]
 }

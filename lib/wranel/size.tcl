@@ -35,6 +35,17 @@ namespace eval size {
     variable ota         {input 1 bump 2 tail 2 load 1}
     variable mirror      2
 
+    # The copy of the tail and the mirrors behind it hold COPY times the
+    # least units, and so carry COPY times the current. Their mismatch set
+    # most of R's spread; the output into GN stays at its least, since its
+    # drain loads GN.
+    variable copy        2
+
+    # Bodies of the fluid resistor's devices and their diodes. The nfets sit
+    # in a p-well on T isolated by deep n-well, so that GN follows the
+    # common mode through its own gate capacitance as GP does in its n-well.
+    variable body        {nfet T pfet T}
+
     # Keys of the targets and the fit of each device
     variable numbers {linear_range cap_budget q alpha}
     variable fits {nfet nfet_01v8 pfet pfet_01v8}
@@ -245,9 +256,12 @@ proc size::mirror_diode {least_tail} {
     return [expr {max($mirror, $units)}]
 }
 
-# Fluid-resistor bias over the tail current
+# Fluid-resistor bias over the tail current: the copy of the tail times
+# the pfet mirror's output over its diode
 proc size::share {cres} {
-    expr {double([dict get $cres mirror_n units]) / [dict get $cres mirror_d units]}
+    variable ota
+    expr {double([dict get $cres sink units]) / [dict get $ota tail] \
+        * [dict get $cres mirror_n units] / [dict get $cres mirror_d units]}
 }
 
 # ---------------------------------------------------------------------------
@@ -408,7 +422,9 @@ proc size::mos {model unit units} {
 # Sizing dictionary of TARGETS with the tt fits of FOLDER
 proc size::run {targets folder} {
     variable ota
+    variable body
     variable mirror
+    variable copy
     variable fits
     check_targets $targets
     ngspice::models tt
@@ -476,16 +492,17 @@ proc size::run {targets folder} {
     set peaks [cascade::all_peaks $model {*}[cascade::band [dict get $targets peaks]]]
 
     set cres [dict create \
+        body     $body \
         res_n    [mos nfet_01v8 $unit $resistor_n] \
         res_p    [mos pfet_01v8 $unit $resistor_p] \
         bias_n   [mos nfet_01v8 $unit $bias_n] \
         bias_p   [mos pfet_01v8 $unit $bias_p] \
-        sink     [mos nfet_01v8 $unit [dict get $ota tail]] \
-        mirror_d [mos pfet_01v8 $unit $diode] \
+        sink     [mos nfet_01v8 $unit [expr {$copy * [dict get $ota tail]}]] \
+        mirror_d [mos pfet_01v8 $unit [expr {$copy * $diode}]] \
         mirror_n [mos pfet_01v8 $unit $mirror] \
-        mirror_p [mos pfet_01v8 $unit $mirror] \
-        down_d   [mos nfet_01v8 $unit $mirror] \
-        down_o   [mos nfet_01v8 $unit $mirror]]
+        mirror_p [mos pfet_01v8 $unit [expr {$copy * $mirror}]] \
+        down_d   [mos nfet_01v8 $unit [expr {$copy * $copy * $mirror}]] \
+        down_o   [mos nfet_01v8 $unit [expr {$copy * $mirror}]]]
 
     set stages_list [check_stages [add_bias [stage_list $model $fit] $cres]]
     set bias [line $stages_list $targets $fit]
@@ -537,6 +554,15 @@ proc size::run {targets folder} {
             f0_first [format %.6g $first] f0_last [format %.6g $last]] \
         stages $table]
     sizing::check $sizes
+
+    # Estimate of the cres swing at each stage's f0
+    set rows {}
+    foreach row $table stage $stages_list {
+        dict set row swing [format %.4g [predict::cres_swing $sizes $fit [dict get $stage ib] \
+            [dict get $stage g] [dict get $stage fluid] [dict get $stage f0]]]
+        lappend rows $row
+    }
+    dict set sizes stages $rows
     return $sizes
 }
 
@@ -544,14 +570,15 @@ proc size::run {targets folder} {
 # Output
 # ---------------------------------------------------------------------------
 
-# One line a stage, for other tools to read
+# One line a stage, for other tools to read; swing_pct is the estimate of
+# the cres swing at f0 in percent
 proc size::stage_lines {sizes} {
     set lines {}
     foreach stage [dict get $sizes stages] {
-        lappend lines [format "stage %d f0_hz %.5g peak_hz %.5g g_ns %.4g ib_na %.4g r_mohm %.4g" \
+        lappend lines [format "stage %d f0_hz %.5g peak_hz %.5g g_ns %.4g ib_na %.4g r_mohm %.4g swing_pct %.3g" \
             [dict get $stage stage] [dict get $stage f0] [dict get $stage peak] \
             [expr {[dict get $stage g] * 1e9}] [expr {[dict get $stage ib] * 1e9}] \
-            [expr {[dict get $stage r] * 1e-6}]]
+            [expr {[dict get $stage r] * 1e-6}] [expr {[dict get $stage swing] * 100}]]
     }
     return $lines
 }

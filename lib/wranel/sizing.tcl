@@ -22,6 +22,10 @@ namespace eval sizing {
     }
     variable own_size {{apex ct}}
 
+    # Nets that may carry the body of the resistor's devices and their
+    # diodes: T, or the device type's own rail
+    variable bodies {nfet {T VSS} pfet {T VDD}}
+
     # Every tail and current source
     variable sources {{ota tail} {cres sink} {cres mirror_d} {cres mirror_n}
         {cres mirror_p} {cres down_d} {cres down_o} {bias diode_hi} {bias diode_lo}}
@@ -144,6 +148,18 @@ proc sizing::check {sizes} {
         if {$area < $source_area_um2 - 1e-9} {
             error "sizing: [join $key .]: gate area [format %.4g $area] um2 is\
                 under $source_area_um2 um2"
+        }
+    }
+
+    # Bodies of the fluid resistor
+    variable bodies
+    dict for {type nets} $bodies {
+        if {![dict exists $sizes cres body $type]} {
+            error "sizing: cres.body.$type: missing"
+        }
+        set net [dict get $sizes cres body $type]
+        if {$net ni $nets} {
+            error "sizing: cres.body.$type: '$net' is not one of [join $nets {, }]"
         }
     }
 

@@ -10,7 +10,7 @@ wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its comm
 |----------------------|---------------------------------------|------------------------------------------------|
 | `bin/wranel fit`     | device, corner                        | kappa, I0 and UT in tests/cases/fit/           |
 | `bin/wranel size`    | design/cochlea.tcl, the tt fits       | the sizing dictionary build/sizing/cochlea.tcl |
-| `bin/wranel netlist` | build/sizing/cochlea.tcl              | one SPICE file a cell in build/spice/, and the cascade's testbench values |
+| `bin/wranel netlist` | build/sizing/cochlea.tcl              | one SPICE file a cell in build/spice/, and the testbench values of the cascade and of the cres bench |
 | `bin/wranel ideal`   | the sizing, `--stages N`              | roll-off, phase and peak step of the ideal cascade, and with `--spice FILE` its subcircuit |
 | `bin/wranel predict` | the sizing, the fits at `--corner`    | gm and Req at `--ib`, or every tap's peak      |
 
@@ -18,7 +18,7 @@ checks/agreement.tcl holds wranel's gm, Req and tap peaks within 25% of ngspice 
 
 design/cochlea.tcl holds only the targets: the tap 1 and tap 16 peaks, the stage count, the linear range, the capacitor budget, Q and alpha. Every size follows from them, and both the netlists and the Magic Tcl generators in layout/ read the one sizing dictionary.
 
-The benches are plain ngspice decks in benches/. The hd3 bench (benches/hd3.sp) measures the section's HD3 at its resonance. The ac bench (benches/ac.sp) reads the velocity of all 16 taps of cascade16 in one AC run, and the supply bench (benches/supply.sp) its supply current, on cascade16 alone until the top cell exists. The peak, skirt, harmonic, worst-case and peak-order steps that the benches share live in benches/measure.inc. doc/hd3.rst and doc/cascade_ac.rst give their figures.
+The benches are plain ngspice decks in benches/. The hd3 bench (benches/hd3.sp) measures the section's HD3 at its resonance. The ac bench (benches/ac.sp) reads the velocity of all 16 taps of cascade16 in one AC run, and the supply bench (benches/supply.sp) its supply current, on cascade16 alone until the top cell exists. The cres bench (benches/cres.sp, with benches/cres_post.tcl) measures the fluid resistor at the first and last stage bias: R, its swing with the common mode and the harmonics of its channel current. The peak, skirt, harmonic, worst-case and peak-order steps that the benches share live in benches/measure.inc. doc/hd3.rst, doc/cascade_ac.rst and doc/cres.rst give their figures. tests/studies/tap8_harmonics.tcl is a study outside CI of tap 8's second and third harmonic (doc/cres.rst, section 7).
 
 ## 1 Commands
 
