@@ -108,6 +108,7 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
 - Run AF: tests/cres.test and tests/channel.test on this tree.
 - Run AG: ``signoff run signoff/cochlea.toml --only spec`` on this tree
   (8 cores), timed by bash ``time``.
+- Run AH: ``.ci/run`` on a fresh clone of commit 7b0b915, as run M.
 - Run W: ``signoff sim signoff/cochlea.toml ac --corner tt --samples 300``
   and the same of the supply bench, as ``make mc`` runs them, on the tree
   of commit 364af90 under ``taskset -c 2-7``, timed by /usr/bin/time.
@@ -360,6 +361,23 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
      - 50
      - not timed
      - AF
+   * - signoff spec, hd3, ac, supply and cres benches at 3 corners and 30
+       samples
+     - not timed
+     - 950
+     - AH
+   * - signoff faults, mim_spacing and ut_for_ut_over_kappa
+     - not timed
+     - 75
+     - AH
+   * - tcltest, 334 cases
+     - not timed
+     - 194
+     - AH
+   * - ``.ci/run``, whole, with the cres bench
+     - not timed
+     - 1255
+     - AH
 
 signoff runs its checks side by side, so the whole run is shorter than the sum
 of its checks. Run A used 16.6 s of user time and 1.8 s of system time, about
@@ -413,3 +431,12 @@ options, gmin stepping took about 50 s a run. The agreement check feeds its
 cascade from the same values and saves only the ports, and took 33.3 s in
 run T against 49.9 s in run R, so the faults check fell from 96 s in run Q
 to 71 s in run V.
+
+Run AH used 2077 s of user time and 114 s of system time, about 37
+CPU-minutes, and took 1255 s on two cores, against 944 s for run V. The
+cres bench adds 33 runs of about 12 s each to the spec check, and the
+project rows that make the spec check run it, and tests/channel.test and
+tests/cres.test take about 50 s of one core. The rest of the rise was not
+split by step. The wider copy of the tail adds 27 kit devices to each of
+the 17 cres of cascade16, 459 in all, to every run of the ac and supply
+benches. The whole run stays inside the 60 minutes on two cores.

@@ -191,7 +191,8 @@ architecture plan.
        tests/netlist.test holds it within 25% of the sizing's R at the
        stage 1 and stage 16 bias. The agreement check holds the cres's Req
        with T at the middle within 25% at 2 nA and 12 nA in both orders
-       (+12.30% and +7.19%, doc/predict.rst).
+       (+19.08% and +13.61% with the nfets of the cres on T, run AH of
+       doc/ci_budget.rst, and +12.30% and +7.19% before, doc/predict.rst).
    * - F3
      - A trial fit gives kappa = 0.80, so the planted UT-for-UT/kappa patch
        moves the predicted gm by 1.25, right at the 25% bar. It is caught

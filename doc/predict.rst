@@ -286,6 +286,11 @@ conduct a little more than UT over the bias current predicts. ngspice puts
 every peak 2% to 9% below its prediction, and the gap grows with the stage
 current, as the gm error does from 2 nA to 12 nA.
 
+With the fluid resistor's nfets moved onto T (doc/cres.rst), the cres
+conducts more, and run AH of doc/ci_budget.rst gives req +19.08% at 2 nA
+and +13.61% at 12 nA, 5.92 points from the bar, and the peaks 0.4% to
+8.5% below their predictions. The gm rows are unchanged.
+
 3.2 Planted fault
 -----------------
 
