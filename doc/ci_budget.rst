@@ -84,9 +84,9 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
   ``--samples 300``, on a copy of the tree whose netlists were written from
   the sizing with ``cres body {nfet VSS pfet T}`` and the copy of the tail
   at two units, the fluid resistor as first built (8 cores).
-- Run Y: the same on this tree, 3 corners and 30 samples; and with
-  ``--samples 300`` on copies of the tree with the copy of the tail at two
-  and at four units.
+- Run Y: the same on this tree, 3 corners and 30 samples, and one run at
+  tt alone timed by bash ``time``; and with ``--samples 300`` on copies of
+  the tree with the copy of the tail at two and at four units.
 - Run Z: ``signoff sim`` of the ac and supply benches on this tree, 3
   corners and 30 samples, schematic.
 - Run AA: the cres bench through ngspice::bench at tt on copies of
@@ -349,7 +349,7 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
      - not timed
      - W
    * - cres bench, one run at tt, schematic (1 core)
-     - 10.6
+     - 12.6
      - not timed
      - Y
    * - signoff spec, hd3, ac, supply and cres benches at 3 corners and 30

@@ -472,7 +472,7 @@ and at stage 16 (gm 13.73 nS, C_tot 775 fF, C_eff 577 fF, pole 2.82 kHz)
 ===============
 
 Over 300 fixed-seed samples at tt on the cres bench, sigma of R over its
-mean is listed below (run AD). Thirty samples read 2.22% and 2.49% before
+mean is listed below (runs X and Y). Thirty samples read 2.22% and 2.49% before
 the repair and 2.31% and 2.61% after it (runs X and Y), within the scatter
 of 30 draws, which also reorder when the unit counts change.
 
@@ -557,7 +557,7 @@ GN stays at two units, because its drain loads GN, and the resistor and
 bias devices were already large. A copy of four times the units would
 take sigma at stage 1 to about 1.8% (by the sensitivities, and 1.80% on
 300 samples with the reference left out in run AD) for 0.8 uA more supply,
-against 0.28 uA for the copy of two.
+against 0.28 uA for twice the units.
 
 The sizing baseline study was run at the measured sigma (run AD),
 ``python3 ../shared/studies/ideal_ladder.py baseline --samples 60 --sigma

@@ -7,7 +7,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wranel netlist.tcl]
-source [file join $root lib wranel predict.tcl]
+source [file join $root lib wranel size.tcl]
 set cases [file join $root tests cases sizing]
 set runs  [makeDirectory cres]
 
@@ -32,7 +32,7 @@ proc cres_pairs {sizes figures order} {
     lmap k $order {
         set stage [lindex $stages [expr {$k - 1}]]
         set estimate [expr {100 * [predict::cres_swing $sizes [dict get $sizes fits] \
-            [dict get $stage ib] [dict get $stage g] [dict get $stage fluid] [dict get $stage f0]]}]
+            [dict get $stage g] [dict get $stage fluid] [dict get $stage f0]]}]
         set measured [dict get $figures swing_f0_s${k}_pct]
         list $k $estimate $measured [expr {$measured / $estimate}]
     }
@@ -67,21 +67,16 @@ test cres-swing-substrate {with the nfets on the substrate the estimate holds th
 } -result {1 1 1}
 
 test cres-swing-sizing {the sizing holds the estimate of every stage, printed by wranel size} -body {
-    set lines [size_lines]
+    set lines [size::stage_lines $cres_sizes]
     list [llength $lines] [llength [lsearch -all -regexp $lines { swing_pct 0\.1\d+$}]]
-} -setup {
-    source [file join $root lib wranel size.tcl]
-    proc size_lines {} {
-        size::stage_lines $::cres_sizes
-    }
 } -result {16 16}
 
 test cres-swing-pfet-rail {no estimate for a cres whose pfets sit on VDD} -body {
     set sizes $cres_sizes
     dict set sizes cres body pfet VDD
     set stage [lindex [dict get $sizes stages] 0]
-    predict::cres_swing $sizes [dict get $sizes fits] [dict get $stage ib] [dict get $stage g] \
-        [dict get $stage fluid] [dict get $stage f0]
+    predict::cres_swing $sizes [dict get $sizes fits] [dict get $stage g] [dict get $stage fluid] \
+        [dict get $stage f0]
 } -returnCodes error -result {predict: no swing estimate for a cres whose pfets are not on T}
 
 cleanupTests

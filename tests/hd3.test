@@ -91,9 +91,7 @@ test hd3-section-bad-g {a transconductance of zero fails} -body {
 # g1 and g2, and only the ratios count. It agreed within 7% when it was
 # written; a factor of 2 on either side must fail.
 
-# The cells alone; the testbench values of other benches stay out
-set cells [lsearch -all -inline -not [glob -nocomplain [file join $root build spice *.spice]] \
-    *_bias.spice]
+set cells [lmap cell {ota mimpair section} {file join $root build spice $cell.spice}]
 
 proc curve {path} {
     set channel [open $path]

@@ -74,6 +74,13 @@ proc hd3::add {a b} {
     return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
 }
 
+proc hd3::over {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
 proc hd3::magnitude {a} {
     return [expr {hypot([lindex $a 0], [lindex $a 1])}]
 }

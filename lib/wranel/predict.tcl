@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] fit.tcl]
 source [file join [file dirname [info script]] cascade.tcl]
+source [file join [file dirname [info script]] hd3.tcl]
 
 namespace eval predict {
     # Fit of each device kind
@@ -205,33 +206,12 @@ proc predict::report {quantity sizes fits amps} {
 # Common-mode swing of the fluid resistor
 # ---------------------------------------------------------------------------
 
-proc predict::complex_add {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-}
-
-proc predict::complex_times {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-
-proc predict::complex_over {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set norm [expr {$br * $br + $bi * $bi}]
-    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
-}
-
-proc predict::complex_scale {a factor} {
-    list [expr {[lindex $a 0] * $factor}] [expr {[lindex $a 1] * $factor}]
-}
-
 # Peak-to-peak swing of R over R, driven 20 mV from one terminal at HERTZ,
-# for the cres of SIZES at a stage with tail current TAIL, transconductance
-# G and fluid-resistor bias FLUID. Each bias gate's error against T and
+# for the cres of SIZES at a stage with transconductance G and
+# fluid-resistor bias FLUID. Each bias gate's error against T and
 # T's error against the middle of P and N move the two devices'
 # conductances, in their shares of R.
-proc predict::cres_swing {sizes fits tail g fluid hertz} {
+proc predict::cres_swing {sizes fits g fluid hertz} {
     variable swing_constants
     variable swing_drive
     dict with swing_constants {}
@@ -264,29 +244,29 @@ proc predict::cres_swing {sizes fits tail g fluid hertz} {
     # capacitance is left out: doubling down_o lowered the bench's swing.
     if {[dict get $sizes cres body nfet] eq "T"} {
         set push [list [expr {$lambda_p * $fluid}] 0.0]
-        set error_n [complex_scale [complex_over $push $node_n] [expr {-$kappa(nfet)}]]
+        set error_n [hd3::mul [hd3::over $push $node_n] [list [expr {-$kappa(nfet)}] 0.0]]
         set load {0.0 0.0}
     } else {
         set fixed [expr {$gate_fixed * ($units(bias_n) + $units(res_n))}]
-        set error_n [complex_over [list 0.0 [expr {-[lindex $s 1] * $fixed}]] $node_n]
-        set load [complex_scale [complex_add {1.0 0.0} $error_n] [expr {$fixed / $kappa(nfet)}]]
+        set error_n [hd3::over [list 0.0 [expr {-[lindex $s 1] * $fixed}]] $node_n]
+        set load [hd3::mul [hd3::add {1.0 0.0} $error_n] [list [expr {$fixed / $kappa(nfet)}] 0.0]]
     }
 
     # GP against T: the nfet mirror's output
     set push [list [expr {$lambda_n * $fluid}] 0.0]
-    set error_p [complex_scale [complex_over $push $node_p] $kappa(pfet)]
+    set error_p [hd3::mul [hd3::over $push $node_p] [list $kappa(pfet) 0.0]]
 
     # T against the middle: the followers' gain error, the bias currents they
     # carry and the gates on T
-    set capacitance [complex_add [list [expr {2 * $inputs * $follower}] 0.0] $load]
+    set capacitance [hd3::add [list [expr {2 * $inputs * $follower}] 0.0] $load]
     set offset [expr {$inverse_gain + ($lambda_n + $lambda_p) * $fluid / (2 * $g)}]
-    set track [complex_over {1.0 0.0} [complex_add [list [expr {1 + $offset}] 0.0] \
-        [complex_scale [complex_times $s $capacitance] [expr {1 / (2 * $g)}]]]]
+    set track [hd3::over {1.0 0.0} [hd3::add [list [expr {1 + $offset}] 0.0] \
+        [hd3::mul [hd3::mul $s $capacitance] [list [expr {1 / (2 * $g)}] 0.0]]]]
 
-    set gates [complex_add [complex_scale $error_n [expr {$share_n / $ut(nfet)}]] \
-        [complex_scale $error_p [expr {$share_p / $ut(pfet)}]]]
-    set total [complex_add [complex_times $track $gates] \
-        [complex_scale [complex_add $track {-1.0 0.0}] \
-            [expr {$share_n / $ut(nfet) - $share_p / $ut(pfet)}]]]
-    return [expr {$swing_drive * hypot([lindex $total 0], [lindex $total 1])}]
+    set gates [hd3::add [hd3::mul $error_n [list [expr {$share_n / $ut(nfet)}] 0.0]] \
+        [hd3::mul $error_p [list [expr {$share_p / $ut(pfet)}] 0.0]]]
+    set total [hd3::add [hd3::mul $track $gates] \
+        [hd3::mul [hd3::add $track {-1.0 0.0}] \
+            [list [expr {$share_n / $ut(nfet) - $share_p / $ut(pfet)}] 0.0]]]
+    return [expr {$swing_drive * [hd3::magnitude $total]}]
 }

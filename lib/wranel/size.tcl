@@ -558,8 +558,8 @@ proc size::run {targets folder} {
     # Estimate of the cres swing at each stage's f0
     set rows {}
     foreach row $table stage $stages_list {
-        dict set row swing [format %.4g [predict::cres_swing $sizes $fit [dict get $stage ib] \
-            [dict get $stage g] [dict get $stage fluid] [dict get $stage f0]]]
+        dict set row swing [format %.4g [predict::cres_swing $sizes $fit [dict get $stage g] \
+            [dict get $stage fluid] [dict get $stage f0]]]
         lappend rows $row
     }
     dict set sizes stages $rows

@@ -7,6 +7,7 @@ package require cmdline
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root lib wranel sizing.tcl]
+source [file join $root lib wranel channel.tcl]
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -347,20 +348,11 @@ proc harmonics {path f0} {
     if {abs(($last - $first)*$f0 - $window) > 1e-6} {
         error "the tap's last samples span [expr {($last - $first)*$f0}] periods, not $window"
     }
-    set pi [expr {acos(-1)}]
+    set times  [lmap row $samples {lindex $row 0}]
+    set values [lmap row $samples {lindex $row 1}]
     set amplitudes {}
     foreach order {1 2 3} {
-        set cosine 0.0
-        set sine 0.0
-        set index 0
-        foreach row $samples {
-            set angle [expr {2*$pi*$order*$index/double($points)}]
-            set value [lindex $row 1]
-            set cosine [expr {$cosine + $value*cos($angle)}]
-            set sine   [expr {$sine + $value*sin($angle)}]
-            incr index
-        }
-        lappend amplitudes [expr {2*hypot($cosine, $sine)/$span}]
+        lappend amplitudes [channel::magnitude [channel::harmonic $times $values $f0 $order]]
     }
     return $amplitudes
 }
