@@ -14,7 +14,8 @@ TARGETS  := design/cochlea.tcl
 SIZING   := build/sizing/cochlea.tcl
 FIT_TT   := tests/cases/fit/nfet_01v8_tt.tcl tests/cases/fit/pfet_01v8_tt.tcl
 WRANEL   := bin/wranel $(wildcard lib/wranel/*.tcl)
-NETLISTS := $(SPICE:%=build/spice/%.spice) build/spice/cascade16_bias.spice build/spice/cres_bias.spice
+NETLISTS := $(SPICE:%=build/spice/%.spice) build/spice/cascade16_bias.spice build/spice/cres_bias.spice \
+            build/spice/section_bias.spice
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all sizing netlists layout test agreement signoff mc fit clean
@@ -93,7 +94,7 @@ fit-%:
 
 # 300 fixed-seed samples of each bench at tt, on the extracted cells where
 # they are drawn and on the schematics elsewhere
-MC_BENCHES := hd3 ac supply cres
+MC_BENCHES := hd3 ac supply cres dr
 
 mc: all
 	mkdir -p build/mc

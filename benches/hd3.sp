@@ -2,12 +2,16 @@ hd3 bench of the section
 * ---------------------------------------------------------------------------
 * hd3.sp  Section HD3 at its resonance, at two stage biases
 * ---------------------------------------------------------------------------
+* The tail currents of the first and last stage come from the sizing, which
+* wranel netlist writes to the section's bias include.
+
+.include "$ROOT/build/spice/section_bias.spice"
 
 Vdd VDD 0 {vdd}
 
 * Bias reference of the testbench: one diode-connected unit of the tail,
 * which holds two units, so the reference carries half the tail current
-Iref VDD VB 18n
+Iref VDD VB {tail_first/2}
 Xref VB VB 0 0 sky130_fd_pr__nfet_01v8 W=4.0 L=4.0
 
 Vin A 0 dc 0.9 ac 1 sin(0.9 0 1k)
@@ -33,9 +37,9 @@ let amplitude      = 0
 let value          = 0
 set measure_signal = "v(a)-v(b)"
 
-* Tail currents of stage 1 and stage 16 of the baseline
-let tail_amps[0] = 36n
-let tail_amps[1] = 3.2n
+* Tail currents of stage 1 and stage 16 of the sizing
+let tail_amps[0] = tail_first
+let tail_amps[1] = tail_last
 let levels[0]    = 0.02
 let levels[1]    = 0.0292
 

@@ -17,13 +17,15 @@ the planted faults mim_spacing and ut_for_ut_over_kappa, wranel fit, wranel
 size and netlist, which write the schematics of cres, biasseg, stage and
 cascade16 from the sizing, wranel ideal and predict, the agreement check
 (doc/predict.rst), the ac and supply benches on the schematic of cascade16
-(doc/cascade_ac.rst) and the cres bench (doc/cres.rst). The dr and mux
-benches, the guard-ring check, the cascade's layout and the crossings do
-not exist yet. A row whose test is missing names the open item in
+(doc/cascade_ac.rst), the cres bench (doc/cres.rst), and the dr and
+noise benches with the crossing test of the bias gates (doc/dr.rst). The
+mux bench, the guard-ring check, the cascade's layout and the crossings
+study do not exist yet. A row whose test is missing names the open item in
 signoff/pending that keeps it open. For O4 the figures are those of
 doc/hd3.rst, from the CI run and make mc of commit c428e23. Section 1.3
-holds the review of the sizing change of wranel size, and section 1.4 that
-of the fluid resistor's common mode.
+holds the review of the sizing change of wranel size, section 1.4 that
+of the fluid resistor's common mode, and sections 1.5 and 1.6 the reviews
+of the extracted cascade's cost and of C1 at 2 pF.
 
 1.1 First round
 ---------------
@@ -47,9 +49,10 @@ architecture plan.
      - serious
      - Two followers hold T at the middle of the resistor, so it follows
        sinh(V/(2 UT)), and alpha falls to 3 (sections 1.4 and 2).
-     - Not built yet: the dr bench on the behavioural cascade (build step 4)
-       and the schematic cascade (step 5), then row dynamic_range_tap8. Open
-       as unbuilt:bench:dr and cochlea:spec:dynamic_range_tap8*.
+     - The dr bench on the schematic of cascade16 (doc/dr.rst): 50.17 dB
+       at tt and 49.09 dB in the worst of 30 samples at C1 = 2 pF (run AK).
+       The row stays open as cochlea:spec:dynamic_range_tap8* until the
+       cascade is drawn.
    * - O2
      - Line-end nfet followers at VB of 0.36 V to 0.5 V cannot stay in
        saturation and carry the 33 nA line current. The current span along
@@ -136,7 +139,9 @@ architecture plan.
      - O1, and C1 = 4 pF with room up to 8 pF in the supply budget. The
        Volterra study gives 46.2 dB before the transient and noise allowances
        (section 3.3).
-     - Not built yet: the dr bench, as for O1.
+     - The dr bench, as for O1. The schematic gave far more than the
+       Volterra study, 53.3 dB at 4 pF and 50.2 dB at 2 pF at tt, so C1 is
+       2 pF (doc/dr.rst, section 5).
    * - B2
      - At 40 nA of line current each 50 nA follower sagged by 37.7 mV. The
        current span fell from 31.7 to 4.1 and the tap 1 peak moved from
@@ -239,9 +244,12 @@ recomputed from the two transient points of section 3.3, with no simulation.
        less. Above 1% the level is lowered and the transient run again before
        dr8_db is computed. This can take a third transient in a run, where
        the CI budget of section 3.5 allows two.
-     - Not built yet: the dr bench. The rule stands in the description of
-       unbuilt:bench:dr until the bench exists, and the rows stay open as
-       cochlea:spec:dynamic_range_tap8*.
+     - The level step of benches/measure.inc counts a level only where its
+       own transient reads 1% or less. tests/dr.test holds it on decks with
+       known HD3: a first level reading 1.37% is lowered and counted at
+       0.863%, 1.005% at every level is never counted, and a search whose
+       highest counted level reads 0.69% gives no figure (doc/dr.rst,
+       section 2).
 
 1.3 Sizing change
 -----------------
@@ -400,7 +408,10 @@ Its findings and the test or run that now covers each are listed below.
      - serious
      - The dominant devices are found and enlarged where they do not load
        GN, and the study is run at the measured sigma.
-     - MISMATCH_ROW
+     - The cres bench over 300 samples (runs X and Y): sigma of R 2.14%
+       at stage 1 and 2.46% at stage 16 as built, against 2.59% and 3.01%
+       before the copy of the tail took twice its units (doc/cres.rst,
+       section 6).
    * - T3
      - With ideal resistors in place of every cres, tap 8 still read 0.51%,
        0.76% and 1.01% HD2 at 60, 90 and 120 mV in.
@@ -429,3 +440,103 @@ Its findings and the test or run that now covers each are listed below.
        runs at both drive signs and both probe signs.
      - tests/channel.test runs the bench on a behavioural resistor with
        1 pF on each terminal, with known swing, HD2 and HD3.
+
+1.5 Extracted cascade and CI time
+---------------------------------
+
+A fresh review of the plan's change to the extraction of the composite
+cells and the operating-point aids ran single-thread cases on the
+cascade16 schematic of commit 5412700. Its findings and the test or run
+that covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - R1
+     - Two transients and a .noise in each of 33 runs came to 41
+       CPU-minutes on the schematic and about 111 extracted, over the CI
+       budget.
+     - serious
+     - wranel predicts the 1% level so that most runs take one transient,
+       which runs the cycles that tap 8 needs to settle.
+     - The dr bench runs 6 periods a transient at 64 points a period
+       (doc/dr.rst, section 2), from wranel's first level (section 4).
+       doc/ci_budget.rst gives its time.
+   * - R2
+     - With VB_9 floating, tap 9's maximum lies at the edge of the sweep,
+       the ac bench prints no peak step, and the fault voids its run.
+     - serious
+     - The edge point stands as the peak, unrefined.
+     - Not built yet: the peak step and bias_tap_open_peaks, open as
+       unbuilt:fault:bias_tap_open_peaks.
+   * - R3
+     - KLU stops every .noise run.
+     - serious
+     - A bench with .noise sets the sparse solver first.
+     - The dr and noise benches at every corner they run (doc/dr.rst,
+       section 1); tests/noise.test fails the noise bench with KLU left on.
+   * - R4
+     - A false operating point of a late stage or of B, E and T moves the
+       supply current by under 1%.
+     - serious
+     - A test holds the aided and the unaided solutions within 2 mV.
+     - Not built yet, with the extracted cascade16. The aids gave a false
+       point at the slow and cold crossing (doc/dr.rst, section 6).
+   * - R5
+     - The mux path's wiring and contact resistance reached no simulation.
+     - moderate
+     - mux16 keeps R and C.
+     - Not built yet: unbuilt:cell:mux16 and unbuilt:bench:mux.
+
+1.6 C1 of 2 pF and the halved floors
+------------------------------------
+
+A fresh review of the plan's change to the operating point and the
+capacitor budget ran the cascade16 schematic sized at C1 = 2 pF against
+4 pF. Its findings and the test or run that covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - P1
+     - GP of stage 1 sat near 50 mV at ss, high R and C, -40 C, and DOWN of
+       stage 16 fell to 100.5 mV at the fast and hot crossing.
+     - serious
+     - The floors stand only with the bias gates checked at both
+       crossings; GP is mended or listed.
+     - tests/crossings.test: GP of stage 1 at 51.4 mV is a listed miss,
+       DOWN of stage 16 holds by 0.5 mV. A pfet density of its own raised
+       GP to 110 mV and cost 2 dB of dr8_db and 50 deg of phase, so it was
+       not kept (doc/dr.rst, section 6, run AM).
+   * - P2
+     - wranel's Req read +24.6% at 0.2 nA at tt.
+     - serious
+     - The agreement check also runs at the least fluid bias against
+       12 nA in both orders.
+     - The agreement check: +24.52% at 0.2095 nA, margin 0.48 points
+       (run AN).
+   * - P3
+     - The 2 pF figure of 50.2 dB rested on two transients under 1%.
+     - moderate
+     - The dr bench brackets 1% at every corner.
+     - The dr bench at tt, ss and ff and over 30 samples (run AK), and the
+       five-level sweep of doc/dr.rst, section 7, which puts 1% at
+       254.0 mV and 50.20 dB at tt.
+   * - P4
+     - The floors, not the 46 dB rule, set the least C1.
+     - moderate
+     - 4 pF and 2 pF are the two choices, and 2 pF is taken on its
+       measured margin.
+     - doc/dr.rst, section 5: 49.09 dB in the worst sample at 2 pF.

@@ -322,4 +322,9 @@ tap 1), so the faults check of ``signoff run`` counts it caught: the check
 exits 1 and prints ``FAIL gm at 12 nA``. The fault runs the check on the
 sizing and netlists built before the patch, because the patched
 ``wranel size`` refuses the baseline, whose stage 16 tail then falls to
-2.5 nA, under the 3 nA limit.
+about 1.25 nA, under the 1.5 nA limit.
+
+``bin/wranel predict dr`` prints the input levels at which wranel's model
+of the cascade reads 1% and 0.85% HD3 at tap 8, the second of which is the
+dr bench's first level. doc/dr.rst, section 4, gives the model, its
+characterised constant and its comparison with ngspice.

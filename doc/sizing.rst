@@ -36,7 +36,7 @@ Each of the first three can also be given on the command line
      - 29.2 mV
      - peak input of the transconductor at 1% HD3
    * - cap_budget
-     - 132 pF
+     - 66 pF
      - MiM capacitance of C1 and C2 of every stage and of C_t
    * - q, alpha
      - 1.0, 3
@@ -133,7 +133,7 @@ R's spread (doc/cres.rst, section 6); the output into GN stays at two
 units, since its drain loads GN. Every ratio is one of parallel units, so
 the ratio of the fluid-resistor bias to the tail current, and with it
 R_k g_k, is the same at every stage. The mirror's diode takes twice the
-most units that keep the least stage at 0.4 nA or more. Sb and Sr are
+most units that keep the least stage at 0.2 nA or more. Sb and Sr are
 parallel units of the unit device, the least counts within 1% of the
 wanted ratio whose Sb keeps the stage with the greatest current at 0.25 nA
 per unit W/L or less. The nfet pair and its diode sit in a p-well on T
@@ -168,9 +168,9 @@ a case just past and one just inside each.
 
    * - Limit
      - Where checked
-   * - Tail current 3 nA or more
+   * - Tail current 1.5 nA or more
      - every stage, the least named
-   * - Fluid-resistor bias current 0.4 nA or more
+   * - Fluid-resistor bias current 0.2 nA or more
      - every stage, the least named
    * - Bias density 0.25 nA per unit W/L or less
      - every stage, nfet and pfet, the greatest named
@@ -204,26 +204,26 @@ bias of each of the fluid resistor's two devices.
 =====  =======  ========  =======  =======  ========  ========
 Stage  f0, Hz   Peak, Hz  g, nS    Ib, nA   R, MOhm   Ib,n, nA
 =====  =======  ========  =======  =======  ========  ========
-1      12989    7900      326.4    35.71    9.19      4.761
-2      11046    5789      277.6    30.37    10.81     4.049
-3      9394     4550      236.1    25.83    12.71     3.443
-4      7989     3687      200.8    21.96    14.95     2.928
-5      6795     3034      170.8    18.68    17.57     2.490
-6      5778     2522      145.2    15.89    20.66     2.118
-7      4914     2111      123.5    13.51    24.30     1.801
-8      4179     1776      105.0    11.49    28.57     1.532
-9      3554     1498      89.3     9.77     33.59     1.303
-10     3023     1267      76.0     8.31     39.50     1.108
-11     2571     1072      64.6     7.07     46.45     0.942
-12     2186     917       54.9     6.01     54.62     0.801
-13     1859     732       46.7     5.11     64.22     0.682
-14     1581     687       39.7     4.35     75.51     0.580
-15     1345     497       33.8     3.70     88.79     0.493
-16     1144     470       28.7     3.14     104.41    0.419
+1      12989    7910      163.21   17.853   18.29     2.380
+2      11046    5796      138.80   15.183   21.50     2.024
+3      9394     4556      118.03   12.912   25.29     1.722
+4      7988     3691      100.38   10.980   29.73     1.464
+5      6793     3038      85.36    9.338    34.96     1.245
+6      5777     2525      72.59    7.941    41.11     1.059
+7      4913     2114      61.73    6.753    48.34     0.900
+8      4178     1777      52.50    5.743    56.85     0.766
+9      3553     1500      44.65    4.884    66.85     0.651
+10     3022     1268      37.97    4.153    78.61     0.554
+11     2570     1073      32.29    3.532    92.43     0.471
+12     2185     918       27.46    3.004    108.69    0.400
+13     1858     733       23.35    2.554    127.81    0.341
+14     1580     687       19.86    2.172    150.29    0.290
+15     1344     498       16.89    1.847    176.73    0.246
+16     1143     471       14.36    1.571    207.82    0.209
 =====  =======  ========  =======  =======  ========  ========
 
 Each stage row also holds ``swing``, wranel's estimate of the cres swing at
-the stage's f0, which is 0.136% at every stage of the baseline (doc/cres.rst,
+the stage's f0, which is 0.133% at every stage of the baseline (doc/cres.rst,
 section 5).
 
 The other sizes of the baseline are listed below.
@@ -235,31 +235,31 @@ The other sizes of the baseline are listed below.
    * - Quantity
      - Value
    * - cres, nfet
-     - Sb = 21, Sr = 7 units (3.000 against 3.020)
+     - Sb = 12, Sr = 4 units (3.000 against 3.020)
    * - cres, pfet
-     - Sb = 23, Sr = 7 units (3.286 against 3.262)
+     - Sb = 13, Sr = 4 units (3.250 against 3.262)
    * - cres bias
      - copy of the tail 4 units, pfet mirror 30 to 2 and 4, nfet mirror 8 to 4
    * - cres bodies
      - nfets on T in deep n-well, pfets on T
    * - alpha of the whole-unit ratios
-     - 3.0008
+     - 2.9845
    * - Greatest bias density
-     - 0.227 nA per unit W/L (nfet, stage 1)
+     - 0.198 nA per unit W/L (nfet, stage 1)
    * - C1 = C2
-     - 4 units, 3.99976 pF
+     - 2 units, 1.99988 pF
    * - C_t
-     - 2 plates of 23.88 um, 2.30976 pF
+     - 1 plate of 23.91 um, 1.15777 pF
    * - Bias line
      - 15 segments of 8 units, 1200 squares and 3.096 MOhm each, 46.44 MOhm
    * - Line voltage and current
-     - 88.60 mV, 1.908 nA
+     - 88.62 mV, 1.908 nA
    * - End diodes
-     - 3 units (53.56 nA) and 25 units (39.30 nA)
+     - 5 units (44.63 nA) and 49 units (38.49 nA)
    * - IREF_HI, IREF_LO
-     - 55.47 nA, 37.39 nA
+     - 46.54 nA, 36.58 nA
    * - VB_1, VB_16 by the fit
-     - 0.4286 V, 0.3400 V
+     - 0.4033 V, 0.3147 V
    * - Linear range of the pair by the fit
      - 61.37 mV
 
@@ -313,7 +313,8 @@ bottom plate on VSS.
 
 tests/netlist.test runs the netlists of the committed baseline sizing in
 ngspice at tt and prints the figures below. They are from run O of
-doc/ci_budget.rst.
+doc/ci_budget.rst, on the C1 = 4 pF baseline with the first floors, and
+were not run again for the 2 pF baseline.
 
 .. list-table::
    :header-rows: 1

@@ -121,6 +121,44 @@ test agreement-no-rows {nothing to judge is no pass} -body {
 } -returnCodes error -result {agreement: no prediction to judge}
 
 # ---------------------------------------------------------------------------
+# Least fluid-resistor bias
+# ---------------------------------------------------------------------------
+
+# Sizing whose stages carry the fluid biases AMPS in order
+proc fluid_stages {args} {
+    set stages {}
+    set k 0
+    foreach amps $args {
+        lappend stages [dict create stage [incr k] fluid $amps]
+    }
+    dict replace $::sizes stages $stages
+}
+
+test agreement-least-fluid {the least fluid bias is found whichever end of the sizing holds it} -body {
+    list [agreement::least_fluid [fluid_stages 4.2e-10 2.1e-10 3.3e-10]] \
+        [agreement::least_fluid [fluid_stages 2.1e-10 3.3e-10 4.2e-10]] \
+        [agreement::least_fluid [fluid_stages 4.2e-10 3.3e-10 2.1e-10]]
+} -result {2.1e-10 2.1e-10 2.1e-10}
+
+test agreement-least-fluid-baseline {the baseline's least fluid bias is that of stage 16} -body {
+    expr {[agreement::least_fluid $sizes] == [dict get [lindex [dict get $sizes stages] end] fluid]}
+} -result 1
+
+test agreement-no-stages {a sizing with no stages has no least bias} -body {
+    lmap bad [list [dict remove $sizes stages] [dict replace $sizes stages {}]] {
+        catch {agreement::least_fluid $bad} message
+        set message
+    }
+} -result {{agreement: the sizing has no stages} {agreement: the sizing has no stages}}
+
+test agreement-garbled-fluid {a fluid bias that is no positive number fails} -body {
+    lmap value {4.2x-10 0 {}} {
+        catch {agreement::least_fluid [fluid_stages 3.3e-10 $value]} message
+        set message
+    }
+} -result {{agreement: stage 2: fluid '4.2x-10' is not a positive number} {agreement: stage 2: fluid '0' is not a positive number} {agreement: stage 2: fluid '' is not a positive number}}
+
+# ---------------------------------------------------------------------------
 # Decks in ngspice
 # ---------------------------------------------------------------------------
 
@@ -138,6 +176,34 @@ test agreement-gm-orders {the gm deck gives each current the same gm in both ord
         [expr {abs([dict get $ordered(second) gm_1] / $high - 1) < 1e-3}] \
         [expr {$high / $low > 4 && $high / $low < 7}]
 } -result {1 1 1}
+
+# The req deck at the least fluid bias and 12 nA, in both orders
+test agreement-req-orders {the req deck gives each current the same req in both orders} -body {
+    set least [agreement::least_fluid $sizes]
+    foreach order [list [list $least 12e-9] [list 12e-9 $least]] label {first second} {
+        set ordered($label) [agreement::simulate $runs req_$label \
+            [agreement::req_deck $sizes tt $netlists $order]]
+    }
+    set low  [dict get $ordered(first) req_1]
+    set high [dict get $ordered(first) req_2]
+    puts [format "req deck: %.5g Ohm at %.4g nA, %.5g Ohm at 12 nA" $low [expr {$least * 1e9}] $high]
+    list [expr {abs([dict get $ordered(second) req_2] / $low - 1) < 1e-3}] \
+        [expr {abs([dict get $ordered(second) req_1] / $high - 1) < 1e-3}] \
+        [expr {$low > $high}]
+} -result {1 1 1}
+
+test agreement-no-stages-check {a sizing with no stages fails the check with one line} -setup {
+    set channel [open $baseline]
+    set text [read $channel]
+    close $channel
+    set start [string first "    stages \{" $text]
+    set stageless [file join $runs stageless.tcl]
+    set channel [open $stageless w]
+    puts $channel "[string range $text 0 [expr {$start - 1}]]\}"
+    close $channel
+} -body {
+    refused no_stages --sizing $stageless
+} -result {1 1 0 {agreement: the sizing has no stages}}
 
 test agreement-patch {the planted patch moves predict gm by exactly 1/kappa} -setup {
     set copy [makeDirectory patched]

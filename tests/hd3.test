@@ -93,6 +93,37 @@ test hd3-section-bad-g {a transconductance of zero fails} -body {
 
 set cells [lmap cell {ota mimpair section} {file join $root build spice $cell.spice}]
 
+# Tail currents of the first and last stage from the bench's bias include
+proc tails {} {
+    set path [file join $::root build spice section_bias.spice]
+    if {![file readable $path]} {
+        error "hd3: no bias include $path; make writes it"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param tail_first=(\S+) tail_last=(\S+)$} $text - first last]} {
+        error "hd3: $path holds no tail_first and tail_last"
+    }
+    list $first $last
+}
+
+# Transfer deck at half of each tail, the current of the bench's reference.
+# The case deck states the fixed biases that the bench had before it took
+# the sizing's, so its two currents are replaced here. A deck that holds
+# either line twice or not at all fails.
+proc transfer_deck {} {
+    lassign [tails] first last
+    set text [ngspice::bench [file join $::root tests cases hd3 ota_transfer.sp] tt $::cells]
+    foreach {pattern value} [list {(?n)^(Iref VDD VB )\S+$} [expr {$first / 2}] \
+            {(?n)^(alter @iref\[dc\] = )\S+$} [expr {$last / 2}]] {
+        if {[regsub -all $pattern $text "\\1[format %.6g $value]" text] != 1} {
+            error "hd3: the transfer deck has no single line matching $pattern"
+        }
+    }
+    return $text
+}
+
 proc curve {path} {
     set channel [open $path]
     set volts {}
@@ -110,8 +141,7 @@ proc curve {path} {
 
 test hd3-against-bench {Volterra estimate within 25% of the bench} -body {
     set folder [file join $runs transfer]
-    ngspice::run $folder [ngspice::deck $folder [ngspice::bench \
-        [file join $root tests cases hd3 ota_transfer.sp] tt $cells]]
+    ngspice::run $folder [ngspice::deck $folder [transfer_deck]]
     set folder [file join $runs bench]
     set bench [ngspice::measure $folder [ngspice::deck $folder [ngspice::bench \
         [file join $root benches hd3.sp] tt $cells]]]

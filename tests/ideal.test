@@ -154,24 +154,29 @@ proc ngspice_taps {stages} {
 # Model
 # ---------------------------------------------------------------------------
 
+# The map runs from the sizing's f0_first to its f0_last at its realised
+# alpha. C1 = C2 = 2 units of 22.21 um, 1.99988 pF, and C_t is one plate of
+# 23.91 um, 2 fF/um2 x 24.06^2 = 1.15777 pF.
 test ideal-model-64 {64 stages span the same map with the same elements} -body {
     set short [ideal::model $base_sizes 16]
     set long  [ideal::model $base_sizes 64]
     set sections [dict get $long sections]
-    set ratio [expr {pow(1143.65 / 12989.0, 1.0 / 63)}]
+    set first [dict get $base_sizes figures f0_first]
+    set ratio [expr {pow([dict get $base_sizes figures f0_last] / $first, 1.0 / 63)}]
+    set alpha_real [dict get $base_sizes figures alpha_real]
     set worst 0.0
     set k 0
     foreach section $sections {
-        set f0 [expr {12989.0 * $ratio ** $k}]
+        set f0 [expr {$first * $ratio ** $k}]
         set worst [expr {max($worst, abs([dict get $section f0] / $f0 - 1))}]
         set alpha [expr {[dict get $section r] * [dict get $section g1]}]
-        set worst [expr {max($worst, abs($alpha / 3.0008 - 1))}]
+        set worst [expr {max($worst, abs($alpha / $alpha_real - 1))}]
         incr k
     }
     list [llength $sections] [expr {$worst < 1e-9}] \
         [dict get $long c1] [dict get $long c2] [dict get $long ct] \
         [expr {[dict get $long rt] == [dict get $short rt]}]
-} -result {64 1 3.99976e-12 3.99976e-12 2.30976e-12 1}
+} -result {64 1 1.99988e-12 1.99988e-12 1.15777e-12 1}
 
 test ideal-model-one-stage {a single stage is refused} -body {
     ideal::model $base_sizes 1

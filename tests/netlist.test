@@ -47,11 +47,12 @@ test netlist-ota-count {ota holds 8 nfet and 2 pfet units of 4/4} -body {
     tally ota
 } -result {{sky130_fd_pr__nfet_01v8 4.0 4.0} 8 {sky130_fd_pr__pfet_01v8 4.0 4.0} 2}
 
-test netlist-mimpair-count {mimpair holds 8 MiM units of 22.21 um} -body {
+# mimpair: C1 and C2 of 2 units each, 2 x 22.21^2 = 986.57 um2 a capacitor
+test netlist-mimpair-count {mimpair holds 4 MiM units of 22.21 um} -body {
     tally mimpair
-} -result {{sky130_fd_pr__cap_mim_m3_1 22.21 22.21} 8}
+} -result {{sky130_fd_pr__cap_mim_m3_1 22.21 22.21} 4}
 
-test netlist-mimpair-area {each capacitor has 1973.14 um2 of MiM} -body {
+test netlist-mimpair-area {each capacitor has 986.57 um2 of MiM} -body {
     set area {c1 0 c2 0}
     foreach line [elements mimpair] {
         if {[regexp {^X(c[12])_\d+ \S+ \S+ \S+ W=(\S+) L=(\S+)$} $line - name w l]} {
@@ -59,7 +60,7 @@ test netlist-mimpair-area {each capacitor has 1973.14 um2 of MiM} -body {
         }
     }
     list [format %.2f [dict get $area c1]] [format %.2f [dict get $area c2]]
-} -result {1973.14 1973.14}
+} -result {986.57 986.57}
 
 test netlist-section-count {section holds two ota and one mimpair} -body {
     lmap line [elements section] {
@@ -90,13 +91,14 @@ proc wiring {cell} {
     return $counts
 }
 
-# cres: resistor 7 nfet and 7 pfet units in parallel, bias 21 and 23
+# cres: resistor 4 nfet and 4 pfet units in parallel, bias 12 and 13
 # units, all four with their body on T, a copy of twice the tail of 4
 # units, a pfet mirror of 30, 2 and 4 units and an nfet mirror of 8 and 4
-# units: 44 nfet and 66 pfet units
-test netlist-cres-count {cres holds 44 nfet and 66 pfet units of 4/4} -body {
+# units: 4 + 12 + 4 + 8 + 4 = 32 nfet and 4 + 13 + 30 + 2 + 4 = 53 pfet
+# units
+test netlist-cres-count {cres holds 32 nfet and 53 pfet units of 4/4} -body {
     tally cres
-} -result {{sky130_fd_pr__nfet_01v8 4.0 4.0} 44 {sky130_fd_pr__pfet_01v8 4.0 4.0} 66}
+} -result {{sky130_fd_pr__nfet_01v8 4.0 4.0} 32 {sky130_fd_pr__pfet_01v8 4.0 4.0} 53}
 
 test netlist-cres-wiring {the devices of cres sit on their nets} -body {
     set counts [wiring cres]
@@ -109,7 +111,7 @@ test netlist-cres-wiring {the devices of cres sit on their nets} -body {
     } {
         expr {[dict exists $counts $key] ? [dict get $counts $key] : 0}
     }
-} -result {7 7 21 23 4 30 2 4 8 4}
+} -result {4 4 12 13 4 30 2 4 8 4}
 
 # biasseg: 8 units of 52.5/0.35 = 150 squares in series, 1200 squares
 test netlist-biasseg-count {biasseg is 8 res_xhigh_po units of 150 squares in series} -body {
@@ -134,14 +136,17 @@ test netlist-stage-count {stage holds a section, a cres and two followers} -body
 } -result {{A B E VB VDD VSS section} {AP A T VB VDD VSS cres} {AP T T VB VDD VSS ota} {A T T VB VDD VSS ota}}
 
 # cascade16: 16 stages, 15 segments, apex cres with two followers, C_t of
-# two plates 23.88 um square, end diodes of 3 and 25 units
+# one plate 23.91 um square, end diodes of 5 and 49 units. Each diode
+# takes the least units that keep the line's 1.9082 nA at 5% of its
+# current or less, at 8.9267 nA and 0.78547 nA a unit:
+# 1.9082/(0.05 x 8.9267) = 4.28 and 1.9082/(0.05 x 0.78547) = 48.6.
 test netlist-cascade-count {cascade16 holds its stages, line, apex and diodes} -body {
     set counts {}
     foreach pair [instances cascade16] {
         dict incr counts [lindex $pair 1]
     }
     set counts
-} -result {stage 16 cres 1 ota 2 sky130_fd_pr__cap_mim_m3_1 2 biasseg 15 sky130_fd_pr__nfet_01v8 28}
+} -result {stage 16 cres 1 ota 2 sky130_fd_pr__cap_mim_m3_1 1 biasseg 15 sky130_fd_pr__nfet_01v8 54}
 
 test netlist-cascade-ladder {each stage hangs from the previous fluid node} -body {
     set wrong {}
@@ -159,7 +164,9 @@ test netlist-cascade-ladder {each stage hangs from the previous fluid node} -bod
     list $k $wrong
 } -result {16 {}}
 
-test netlist-cascade-apex {C_t is 1140.51 um2 of MiM from AT to VSS} -body {
+# C_t = C1/sqrt(alpha) = 1.99988 pF/sqrt(2.9845) = 1.1576 pF fits one
+# plate, sqrt(1.1576 pF/2 fF/um2) - 0.15 = 23.91 um, 23.91^2 = 571.69 um2
+test netlist-cascade-apex {C_t is 571.69 um2 of MiM from AT to VSS} -body {
     set area 0.0
     foreach line [elements cascade16] {
         if {[regexp {^Xct_\d+ AT VSS sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)$} $line - w l]} {
@@ -167,13 +174,13 @@ test netlist-cascade-apex {C_t is 1140.51 um2 of MiM from AT to VSS} -body {
         }
     }
     format %.2f $area
-} -result 1140.51
+} -result 571.69
 
-test netlist-cascade-diodes {the end diodes are 3 and 25 units on the reference pins} -body {
+test netlist-cascade-diodes {the end diodes are 5 and 49 units on the reference pins} -body {
     set counts [wiring cascade16]
     list [dict get $counts {diode_hi {IREF_HI IREF_HI VSS VSS}}] \
         [dict get $counts {diode_lo {IREF_LO IREF_LO VSS VSS}}]
-} -result {3 25}
+} -result {5 49}
 
 # ---------------------------------------------------------------------------
 # Against the sizing
@@ -266,6 +273,57 @@ test netlist-cres-bench-values {the cres bench reference is 16 units at the firs
         [llength [regexp -all -inline -line {^Xreference_\d+ VB VB 0 0 sky130_fd_pr__nfet_01v8 W=4.0 L=4.0$} $bias_text]] \
         [llength [regexp -all -inline -line {^\.csparam } $bias_text]]
 } -result {1 1 1 1 1 16 4}
+
+test netlist-written {wranel netlist writes every cell and the three testbench includes} -body {
+    lsort [lmap path [glob -dir $folder *] {file tail $path}]
+} -result {biasseg.spice cascade16.spice cascade16_bias.spice cres.spice cres_bias.spice mimpair.spice ota.spice section.spice section_bias.spice stage.spice}
+
+# Tails of the hd3 bench's include, from the .param line and as the numbers
+# its .csparam lines carry
+proc section_tails {text} {
+    if {![regexp -line {^\.param tail_first=(\S+) tail_last=(\S+)$} $text - first last]} {
+        error "no tail_first and tail_last in the section include"
+    }
+    list $first $last
+}
+
+test netlist-section-bench-values {the hd3 bench's tails are the sizing's first and last ib} -body {
+    set channel [open [file join $folder section_bias.spice]]
+    set bias_text [read $channel]
+    close $channel
+    lassign [section_tails $bias_text] first last
+    set stages [dict get $sizes stages]
+    list [string match "* section_bias.spice written by wranel*" $bias_text] \
+        [expr {abs($first / [dict get [lindex $stages 0] ib] - 1) < 1e-5}] \
+        [expr {abs($last / [dict get [lindex $stages end] ib] - 1) < 1e-5}] \
+        [regexp -all -line {^\.csparam tail_(first|last)=\{tail_\1\}$} $bias_text]
+} -result {1 1 1 2}
+
+# The stages in the other order: the first and the last stage are taken by
+# place, not as the greatest and least current
+test netlist-section-order {the tails follow the stage order, in both orders} -body {
+    set stages [dict get $sizes stages]
+    set reversed [dict replace $sizes stages [lreverse $stages]]
+    list [section_tails [netlist::section_values $sizes]] \
+        [section_tails [netlist::section_values $reversed]] \
+        [format "%.6g %.6g" [dict get [lindex $stages 0] ib] [dict get [lindex $stages end] ib]]
+} -result {{1.78533e-08 1.57093e-09} {1.57093e-09 1.78533e-08} {1.78533e-08 1.57093e-09}}
+
+test netlist-section-no-stages {a sizing with no stages gives no tails} -body {
+    lmap bad [list [dict remove $sizes stages] [dict replace $sizes stages {}]] {
+        catch {netlist::section_values $bad} message
+        set message
+    }
+} -result {{netlist: the sizing has no stages} {netlist: the sizing has no stages}}
+
+test netlist-section-garbled {a last stage whose ib is no number writes no file} -body {
+    set stages [dict get $sizes stages]
+    set garbled [dict replace $sizes stages \
+        [lreplace $stages end end [dict replace [lindex $stages end] ib 3.1x-9]]]
+    set target [makeDirectory garbled_tail]
+    set status [catch {netlist::write $garbled $target} message]
+    list $status $message [glob -nocomplain -dir $target *]
+} -result {1 {netlist: stage 16: ib '3.1x-9' is not a positive number} {}}
 
 # ---------------------------------------------------------------------------
 # Second simulations

@@ -81,8 +81,70 @@ test ngspice-no-models {a kit folder without the combined library fails} -setup 
 test ngspice-bench-includes {a bench's relative include is made whole} -body {
     set text [ngspice::bench [file join $root benches hd3.sp] tt {}]
     list [lindex [split $text \n] 0] \
-        [regexp -line "^\\s*\\.include [file join $root benches measure.inc]\$" $text]
-} -result {{hd3 bench of the section} 1}
+        [regexp -line "^\\s*\\.include [file join $root benches measure.inc]\$" $text] \
+        [regexp -line "^\\.include [file join $root build spice section_bias.spice]\$" $text]
+} -result {{hd3 bench of the section} 1 1}
+
+# ---------------------------------------------------------------------------
+# Header at a crossing
+# ---------------------------------------------------------------------------
+
+# Kit files of a crossing's header, named from the combined library
+proc crossing_files {header} {
+    set combined [file join $ngspice::pdk_root $ngspice::pdk libs.tech combined]
+    lmap {- path} [regexp -all -inline -line {^\.include (\S+)$} $header] {
+        string range $path [string length $combined/] end
+    }
+}
+
+test ngspice-crossing {ss with high R and C at 1.8 V and -40 C takes those files and runs} -body {
+    set header [ngspice::crossing ss high high 1.8 -40]
+    set folder [file join $runs crossing]
+    set figures [ngspice::measure $folder [ngspice::deck $folder [join [list \
+        "Diode-connected nfet at a crossing" $header \
+        "Vdd VDD 0 {vdd}" "Iref VDD D 10n" \
+        "Xn D D 0 0 sky130_fd_pr__nfet_01v8 W=4.0 L=4.0" \
+        .control op "let value = v(vdd)" {echo vdd_v = $&value} \
+        "let value = v(d)" {echo gate_v = $&value} .endc .end] \n]]]
+    list [crossing_files $header] \
+        [lsearch -all -inline -regexp [split $header \n] {^\.(param|temp|option) }] \
+        [dict get $figures vdd_v] [expr {[dict get $figures gate_v] > 0.3}]
+} -result {{continuous/parameters_fet_ss.spice continuous/parameters_res_high.spice continuous/parameters_cap_high.spice continuous/models_global.spice continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice continuous/models_capacitors.spice corners/ss.spice corners/ss/specialized_cells.spice rescap/res_high__cap_high.spice rescap/res_high__cap_high__lin.spice} {{.param MC_MM_SWITCH=0} {.param MC_PR_SWITCH=0} {.param corner_factor=1} {.param process_mc_factor=1} {.param mismatch_factor=1} {.option rshunt=1e15 gmin=1e-15} {.temp -40} {.param vdd=1.8}} 1.8 1}
+
+test ngspice-crossing-nominal {nominal passives take the kit's nom and typical files} -body {
+    lrange [crossing_files [ngspice::crossing ff nominal nominal 1.62 85]] end-1 end
+} -result {rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice}
+
+test ngspice-crossing-process {a process the kit lacks fails} -body {
+    ngspice::crossing xx nominal nominal 1.8 27
+} -returnCodes error -result "ngspice: the $ngspice::pdk kit has no process 'xx'"
+
+test ngspice-crossing-resistor {a resistor corner other than low, nominal and high fails} -body {
+    ngspice::crossing tt typical nominal 1.8 27
+} -returnCodes error -result {ngspice: no resistor corner 'typical', only low, nominal and high}
+
+test ngspice-crossing-capacitor {a capacitor corner other than low, nominal and high fails} -body {
+    ngspice::crossing tt nominal hi 1.8 27
+} -returnCodes error -result {ngspice: no capacitor corner 'hi', only low, nominal and high}
+
+# The kit pairs high and low passives only with each other
+test ngspice-crossing-file {high R with nominal C, which the kit has no file for, fails} -body {
+    ngspice::crossing tt high nominal 1.8 27
+} -returnCodes error -result {ngspice: the sky130A kit has no rescap/res_high__cap_typical.spice in libs.tech/combined}
+
+test ngspice-crossing-garbled {a supply or temperature that is no number fails} -body {
+    list [catch {ngspice::crossing tt nominal nominal 1.8V 27} supply] $supply \
+        [catch {ngspice::crossing tt nominal nominal 1.8 {}} temperature] $temperature
+} -result {1 {ngspice: the supply '1.8V' is no number} 1 {ngspice: the temperature '' is no number}}
+
+test ngspice-crossing-nokit {a crossing of a kit that is not installed fails} -setup {
+    set saved $ngspice::pdk
+    set ngspice::pdk nokit
+} -body {
+    ngspice::crossing tt nominal nominal 1.8 27
+} -cleanup {
+    set ngspice::pdk $saved
+} -returnCodes error -result "ngspice: no kit 'nokit' under $ngspice::pdk_root"
 
 test ngspice-bench-root {$ROOT in a bench's include is the project's folder, or the one given} -body {
     set bench_ac [file join $root benches ac.sp]

@@ -48,11 +48,11 @@ test predict-gm-hand {predict gm at 12 nA is the hand figure within 0.5%} -body 
     list $code [within $gm 1.09702e-7 0.005]
 } -result {0 1}
 
-# Rn = (21/7) 0.028974/2e-9 = 43.461 MOhm, Rp = (23/7) 0.026829/2e-9 =
-# 44.076 MOhm, in parallel 21.883 MOhm
+# Rn = (12/4) 0.028974/2e-9 = 43.461 MOhm, Rp = (13/4) 0.026829/2e-9 =
+# 43.597 MOhm, in parallel 21.764 MOhm
 test predict-req-hand {predict req at 2 nA is the hand figure within 0.5%} -body {
     lassign [predict_command req --ib 2e-9 --sizing $baseline] code text
-    list $code [within [value $text req] 21.883e6 0.005]
+    list $code [within [value $text req] 21.764e6 0.005]
 } -result {0 1}
 
 # A plain pair, no middle branch, is Ib kappa/(2 UT)
@@ -103,7 +103,7 @@ test predict-tails-sizing {stage tails and tilt from the references are the sizi
 
 test predict-peaks-capacitors {predict peaks says that the extracted wiring capacitance is not counted} -body {
     lassign [predict_command peaks --sizing $baseline] code text
-    list $code [regexp -line {^# C1 3\.99976e-12 F and C2 3\.99976e-12 F as drawn; .*not counted$} $text]
+    list $code [regexp -line {^# C1 1\.99988e-12 F and C2 1\.99988e-12 F as drawn; .*not counted$} $text]
 } -result {0 1}
 
 test predict-corner {predict gm at ss reads the ss fit} -body {

@@ -134,42 +134,49 @@ test size-f0-geometric {f0 falls by one ratio from stage to stage} -body {
 # ---------------------------------------------------------------------------
 # Fit at tt: kappa 0.79463, UT 28.974 mV (nfet), UT 26.829 mV (pfet), so
 # UT/kappa = 36.462 mV.
-# C1 = 4 units x 2 fF/um2 x (22.21 + 0.15 um)^2 = 3.99976 pF.
-# Stage 1 at f0 = 12989 Hz:
-#   g  = 2 pi 12989 x 3.99976e-12              = 326.43 nS
-#   Ib = 3 g UT/kappa = 3 x 326.43n x 0.036462 = 35.707 nA
-#   R  = alpha/g = 3/326.43n                   = 9.1903 MOhm
-# Stage 16 at f0 = 1143.65 Hz:
-#   g  = 2 pi 1143.65 x 3.99976e-12            = 28.742 nS
-#   Ib = 3 x 28.742n x 0.036462                = 3.1440 nA
-#   R  = 3/28.742n                             = 104.38 MOhm
+# C1 = 2 units x 2 fF/um2 x (22.21 + 0.15 um)^2 = 1.99988 pF.
 # Fluid-resistor bias: the sink copies the tail, and the pfet mirror's
-# diode of 15 units against outputs of 2 passes Ib x 2/15, 4.7609 nA at
-# stage 1 and 0.41920 nA at stage 16 (15 is the most units that keep stage
-# 16 at 0.4 nA: 2 x 3.1440/0.4 = 15.7).
+# diode of 15 units against outputs of 2 passes Ib x 2/15 (15 is the most
+# units that keep stage 16 at 0.2 nA: 2 x 1.5709/0.2 = 15.7).
 # Sb/Sr = Rn Ib,n/UT with Rn = 2R: 6 alpha (2/15)/kappa = 3.0203 for the
-# nfet, 3.0203 x 28.974/26.829 = 3.2617 for the pfet.
+# nfet, 3.0203 x 28.974/26.829 = 3.2617 for the pfet. Stage 1 of the first
+# pass puts 2.3804 nA in each bias device, so both take at least
+# 2.3804/0.25 = 9.52, 10 units, and the least whole ratios from there are
+# 12/4 = 3.0 and 13/4 = 3.25.
+# Realised alpha = (Rn || Rp) g, with Rn Ib,n = 3.0 x 28.974 mV =
+# 86.922 mV, Rp Ib,n = 3.25 x 26.829 mV = 87.194 mV, Ib,n = (2/15) Ib and
+# g = Ib kappa/(3 UT): 43.529 mV x (15/2)/(3 x 0.036462) = 2.9845.
+# Stage 1 at f0 = 12988.8 Hz:
+#   g  = 2 pi 12988.8 x 1.99988e-12           = 163.21 nS
+#   Ib = 3 g UT/kappa = 3 x 163.21n x 0.036462 = 17.853 nA
+#   R  = alpha/g = 2.9845/163.21n              = 18.286 MOhm
+#   fluid = 17.853n x 2/15                     = 2.3804 nA
+# Stage 16 at f0 = 1142.9 Hz:
+#   g  = 2 pi 1142.9 x 1.99988e-12            = 14.361 nS
+#   Ib = 3 x 14.361n x 0.036462                = 1.5709 nA
+#   R  = 2.9845/14.361n                        = 207.82 MOhm
+#   fluid = 1.5709n x 2/15                     = 0.20946 nA
 # Bias line: one res_xhigh_po unit, W/L = 0.35/52.5, has an effective width
 # of 0.35 - 0.056 - 0.0672 x (0.69 - 0.35) = 0.27115 um, a body of
 # 2000 x (52.5 - 0.0592)/0.27115 = 386.80 kOhm and two heads of
 # 188.2/(0.27115 + 1.41) = 111.95 Ohm, 387.02 kOhm in all. A segment of at
 # least 45/15 = 3 MOhm takes 8 units, 3.0962 MOhm and 1200 squares, and the
-# line is 46.443 MOhm. Across it (UT/kappa) ln(35.707/3.1440) =
-# 0.036462 x 2.4299 = 88.597 mV, so the line carries 1.9077 nA.
+# line is 46.443 MOhm. Across it (UT/kappa) ln(17.853/1.5709) =
+# 0.036462 x 2.4305 = 88.622 mV, so the line carries 1.9082 nA.
 
 test size-hand-stage1 {stage 1 Ib and R against the hand calculation within 1%} -body {
-    list [within [stage_value $base_sizes 1 ib] 35.707e-9 0.01] \
-        [within [stage_value $base_sizes 1 r] 9.1903e6 0.01] \
-        [within [stage_value $base_sizes 1 fluid] 4.7609e-9 0.01]
+    list [within [stage_value $base_sizes 1 ib] 17.853e-9 0.01] \
+        [within [stage_value $base_sizes 1 r] 18.286e6 0.01] \
+        [within [stage_value $base_sizes 1 fluid] 2.3804e-9 0.01]
 } -result {1 1 1}
 
 test size-hand-stage16 {stage 16 Ib and R against the hand calculation within 1%} -body {
-    list [within [stage_value $base_sizes 16 ib] 3.1440e-9 0.01] \
-        [within [stage_value $base_sizes 16 r] 104.38e6 0.01] \
-        [within [stage_value $base_sizes 16 fluid] 0.41920e-9 0.01]
+    list [within [stage_value $base_sizes 16 ib] 1.5709e-9 0.01] \
+        [within [stage_value $base_sizes 16 r] 207.82e6 0.01] \
+        [within [stage_value $base_sizes 16 fluid] 0.20946e-9 0.01]
 } -result {1 1 1}
 
-# The mirror diode's least count is floor(2 x 3.144 nA/0.4 nA) = 15 units,
+# The mirror diode's least count is floor(2 x 1.5709 nA/0.2 nA) = 15 units,
 # held twice over with the copy of twice the tail (4 units)
 test size-hand-ratio {whole-unit Sb/Sr against the hand calculation within 1%} -body {
     set cres [dict get $base_sizes cres]
@@ -182,16 +189,16 @@ test size-hand-line {bias-line resistance and current against the hand calculati
     set bias [dict get $base_sizes bias]
     list [within [size::resistor_ohms 0.35 52.5] 387.02e3 0.001] \
         [within [dict get $bias line_ohms] 46.443e6 0.01] \
-        [within [dict get $bias line_volts] 88.597e-3 0.01] \
-        [within [dict get $bias line_amps] 1.9077e-9 0.01] \
+        [within [dict get $bias line_volts] 88.622e-3 0.01] \
+        [within [dict get $bias line_amps] 1.9082e-9 0.01] \
         [dict get $base_sizes biasseg squares] \
         [dict get $base_sizes biasseg resistor units]
 } -result {1 1 1 1 1200 8}
 
 test size-hand-references {IREF_HI gains and IREF_LO loses the line current} -body {
     set bias [dict get $base_sizes bias]
-    list [within [dict get $bias iref_hi] [expr {[dict get $bias diode_hi_amps] + 1.9077e-9}] 0.001] \
-        [within [dict get $bias iref_lo] [expr {[dict get $bias diode_lo_amps] - 1.9077e-9}] 0.001] \
+    list [within [dict get $bias iref_hi] [expr {[dict get $bias diode_hi_amps] + 1.9082e-9}] 0.001] \
+        [within [dict get $bias iref_lo] [expr {[dict get $bias diode_lo_amps] - 1.9082e-9}] 0.001] \
         [expr {[dict get $bias line_amps] <= 0.05 * [dict get $bias diode_hi_amps]}] \
         [expr {[dict get $bias line_amps] <= 0.05 * [dict get $bias diode_lo_amps]}]
 } -result {1 1 1 1}
@@ -208,7 +215,7 @@ test size-model-fixture {model peaks of taps 1, 8 and 16 within 2% of ideal_ladd
             || ![regexp -line {^peak Hz\s+(.*)$} $text - study]} {
         error "fixture without its command or its peaks"
     }
-    set model [cascade::ladder $first $last 16 1.0 3.0 4e-12]
+    set model [cascade::ladder $first $last 16 1.0 3.0 2e-12]
     set peaks [cascade::peaks $model {0 7 15} 20 40000]
     foreach index {0 7 15} peak $peaks {
         puts [format "model tap %d: %.2f Hz, ideal_ladder.py %s Hz" \
@@ -229,46 +236,50 @@ proc least_step {model} {
     return [format %.1f $least]
 }
 
-test size-apex-whole-units {C_t of two whole units would cut the least peak step} -body {
-    list [least_step [cascade::ladder 12989 1143.65 16 1.0 3.0 4e-12]] \
-        [least_step [cascade::ladder 12989 1143.65 16 1.0 3.0 4e-12 2e-12]]
+# C_t = C1/sqrt(3) is 1.155 pF against a whole MiM unit of 1 pF
+test size-apex-whole-units {C_t of one whole unit would cut the least peak step} -body {
+    list [least_step [cascade::ladder 12988.8 1142.9 16 1.0 3.0 2e-12]] \
+        [least_step [cascade::ladder 12988.8 1142.9 16 1.0 3.0 2e-12 1e-12]]
 } -result {5.8 3.9}
 
 # ---------------------------------------------------------------------------
 # Limits
 # ---------------------------------------------------------------------------
 
-test size-tail-past {a last peak that puts the tail just under 3 nA is refused} -body {
-    size_refused --peaks 7900,451
-} -match glob -result {1 1 0 0 {wranel: size: tail current 2.99 nA at stage 16 is under 3 nA}}
+# A last peak of 452 Hz puts the tail of stage 16 at 1.4994 nA and one of
+# 453 Hz at 1.5034 nA.
+test size-tail-past {a last peak that puts the tail just under 1.5 nA is refused} -body {
+    size_refused --peaks 7900,452
+} -match glob -result {1 1 0 0 {wranel: size: tail current 1.499 nA at stage 16 is under 1.5 nA}}
 
-test size-tail-inside {a last peak that puts the tail just over 3 nA passes} -body {
-    lassign [size_command --peaks 7900,452 --out [file join $size_runs tail.tcl]] code output
-    list $code [regexp {stage 16 f0_hz \S+ peak_hz \S+ g_ns \S+ ib_na 3.00\d} $output]
+test size-tail-inside {a last peak that puts the tail just over 1.5 nA passes} -body {
+    lassign [size_command --peaks 7900,453 --out [file join $size_runs tail.tcl]] code output
+    list $code [regexp {stage 16 f0_hz \S+ peak_hz \S+ g_ns \S+ ib_na 1.50\d} $output]
 } -result {0 1}
 
 test size-tail-least-first {the least tail is found first in the list} -body {
-    stage_check ib {2.99e-9 3.2e-9}
-} -match oneline -result {size: tail current 2.99 nA at stage 1 is under 3 nA}
+    stage_check ib {1.495e-9 1.6e-9}
+} -match oneline -result {size: tail current 1.495 nA at stage 1 is under 1.5 nA}
 
 test size-tail-least-last {the least tail is found last in the list} -body {
-    stage_check ib {3.2e-9 2.99e-9}
-} -match oneline -result {size: tail current 2.99 nA at stage 2 is under 3 nA}
+    stage_check ib {1.6e-9 1.495e-9}
+} -match oneline -result {size: tail current 1.495 nA at stage 2 is under 1.5 nA}
 
-test size-tail-inside-orders {tails just over 3 nA pass in both orders} -body {
-    list [stage_check ib {3.01e-9 3.2e-9}] [stage_check ib {3.2e-9 3.01e-9}]
+test size-tail-inside-orders {tails just over 1.5 nA pass in both orders} -body {
+    list [stage_check ib {1.505e-9 1.6e-9}] [stage_check ib {1.6e-9 1.505e-9}]
 } -result {accepted accepted}
 
-test size-fluid-least-first {fluid bias just under 0.4 nA, first} -body {
-    stage_check fluid {0.399e-9 0.5e-9}
-} -match oneline -result {size: fluid-resistor bias current 0.399 nA at stage 1 is under 0.4 nA}
+# 0.1995 nA lies 0.25% under the floor
+test size-fluid-least-first {fluid bias just under 0.2 nA, first} -body {
+    stage_check fluid {0.1995e-9 0.25e-9}
+} -match oneline -result {size: fluid-resistor bias current 0.1995 nA at stage 1 is under 0.2 nA}
 
-test size-fluid-least-last {fluid bias just under 0.4 nA, last} -body {
-    stage_check fluid {0.5e-9 0.399e-9}
-} -match oneline -result {size: fluid-resistor bias current 0.399 nA at stage 2 is under 0.4 nA}
+test size-fluid-least-last {fluid bias just under 0.2 nA, last} -body {
+    stage_check fluid {0.25e-9 0.1995e-9}
+} -match oneline -result {size: fluid-resistor bias current 0.1995 nA at stage 2 is under 0.2 nA}
 
-test size-fluid-inside {fluid bias just over 0.4 nA passes in both orders} -body {
-    list [stage_check fluid {0.401e-9 0.5e-9}] [stage_check fluid {0.5e-9 0.401e-9}]
+test size-fluid-inside {fluid bias just over 0.2 nA passes in both orders} -body {
+    list [stage_check fluid {0.2005e-9 0.25e-9}] [stage_check fluid {0.25e-9 0.2005e-9}]
 } -result {accepted accepted}
 
 test size-density-greatest-first {nfet density just over 0.25 nA, first} -body {
@@ -288,12 +299,15 @@ test size-density-baseline {the baseline's greatest density is at stage 1 and wi
     list $stage [expr {$value <= 0.25e-9}]
 } -result {1 1}
 
+# The baseline's least of 10 units gives 12/4 for the nfet and 13/4 for the
+# pfet; a least of 13 pushes the nfet to 15/5
 test size-ratio-least-bias {Sb/Sr takes the least units that meet the density} -body {
-    list [size::ratio 3.0203 20 nfet] [size::ratio 3.0203 22 nfet]
-} -result {{21 7} {24 8}}
+    list [size::ratio 3.0203 10 nfet] [size::ratio 3.2617 10 pfet] [size::ratio 3.0203 13 nfet]
+} -result {{12 4} {13 4} {15 5}}
 
+# floor(2 x 1.5709/0.2) = 15, and at the floor itself floor(2 x 1.5/0.2) = 15
 test size-mirror-diode {the mirror's diode takes the most units that keep the floor} -body {
-    list [size::mirror_diode 3.1440e-9] [size::mirror_diode 3.0e-9] [size::mirror_diode 0.1e-9]
+    list [size::mirror_diode 1.5709e-9] [size::mirror_diode 1.5e-9] [size::mirror_diode 0.05e-9]
 } -result {15 15 2}
 
 test size-ratio-not-whole {a ratio not made within 1% in 64 units is refused} -body {
@@ -399,7 +413,7 @@ test size-nokit {the made-up kit nokit is refused} -body {
 
 test size-command {every target on the command line, the file names the command} -body {
     set out [file join $size_runs command.tcl]
-    lassign [size_command --peaks 7900,470 --linear-range 0.0292 --cap-budget 132e-12 \
+    lassign [size_command --peaks 7900,470 --linear-range 0.0292 --cap-budget 66e-12 \
         --out $out] code output
     set channel [open $out]
     set first [gets $channel]

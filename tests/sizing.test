@@ -29,11 +29,12 @@ customMatch oneline {apply {{pattern message} {
 test sizing-baseline {the baseline sizing is accepted} -body {
     set sizes [sizing::load [file join $cases baseline.tcl]]
     list [dict get $sizes ota tail units] [dict get $sizes mimpair c1 units]
-} -result {2 4}
+} -result {2 2}
 
-test sizing-c1-value {C1 of the baseline is 4 pF within 0.1%} -body {
+# C1 = 2 units x 2 fF/um2 x (22.21 + 0.15 um)^2 = 1.99988 pF
+test sizing-c1-value {C1 of the baseline is 2 pF within 0.1%} -body {
     set sizes [sizing::load [file join $cases baseline.tcl]]
-    expr {abs([sizing::mim_farads [dict get $sizes mimpair c1]] - 4e-12) < 4e-15}
+    expr {abs([sizing::mim_farads [dict get $sizes mimpair c1]] - 2e-12) < 2e-15}
 } -result 1
 
 test sizing-mim-inside {C1 just under 1% low is accepted} -body {
@@ -104,13 +105,16 @@ test sizing-mim-side-low {a MiM unit just under 2 um fails} -body {
     refusal mim_side_low
 } -match oneline -result {sizing: unit.mim.w: 1.99 um is outside*}
 
+# C1 of 2 units drawn 22.09 um and 22.33 um square against 22.21 um:
+# 4 fF x 22.24^2 = 1.9783 pF (1.08% low) and 4 fF x 22.48^2 = 2.0214 pF
+# (1.08% high); 22.11 um gives 1.9820 pF (0.89% low)
 test sizing-mim-value {C1 just over 1% low fails} -body {
     refusal mim_value_low
-} -match oneline -result {sizing: mimpair.c1: drawn 3.96e-12 F is not the stated 4e-12 F}
+} -match oneline -result {sizing: mimpair.c1: drawn 1.98e-12 F is not the stated 2e-12 F}
 
 test sizing-mim-value-high {C1 just over 1% high fails} -body {
     refusal mim_value_high
-} -match oneline -result {sizing: mimpair.c1: drawn 4.04e-12 F is not the stated 4e-12 F}
+} -match oneline -result {sizing: mimpair.c1: drawn 2.02e-12 F is not the stated 2e-12 F}
 
 test sizing-unknown-model {a device of an unknown kit fails} -body {
     refusal unknown_model

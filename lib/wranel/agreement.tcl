@@ -12,6 +12,10 @@ namespace eval agreement {
     # Bias currents of gm and req, run in this order and in the other
     variable currents {2e-9 12e-9}
 
+    # req also runs at the least fluid-resistor bias of the sizing against
+    # this current, in both orders
+    variable fluid_partner 12e-9
+
     # Small-signal probe in Hz, and the tap sweep: points a decade, range
     variable probe 1
     variable sweep {100 20 40e3}
@@ -171,6 +175,45 @@ proc agreement::bias_rows {sizes fits corner netlists run} {
     return $rows
 }
 
+# Least fluid-resistor bias over the stages of SIZES
+proc agreement::least_fluid {sizes} {
+    if {![dict exists $sizes stages] || [llength [dict get $sizes stages]] == 0} {
+        error "agreement: the sizing has no stages"
+    }
+    set least {}
+    set k 0
+    foreach stage [dict get $sizes stages] {
+        incr k
+        set amps [expr {[dict exists $stage fluid] ? [dict get $stage fluid] : ""}]
+        if {![fit::positive $amps]} {
+            error "agreement: stage $k: fluid '$amps' is not a positive number"
+        }
+        if {$least eq "" || $amps < $least} {
+            set least $amps
+        }
+    }
+    return $least
+}
+
+# req rows at the fluid-resistor bias LEAST and the partner current, run in
+# that order and in the other
+proc agreement::fluid_rows {sizes fits corner netlists run least} {
+    variable fluid_partner
+    set pair [list $least $fluid_partner]
+    set rows {}
+    foreach order [list $pair [lreverse $pair]] label {least_first least_second} {
+        set note "[nano [lindex $order 0]] first"
+        set figures [simulate $run req_$label [req_deck $sizes $corner $netlists $order]]
+        set index 0
+        foreach amps $order {
+            lappend rows [dict create name "req at [nano $amps], $note" unit Ohm \
+                predicted [predict::req $sizes $fits $amps] \
+                simulated [figure $figures req_[incr index] req]]
+        }
+    }
+    return $rows
+}
+
 # Rows of the tap peaks of the cascade
 proc agreement::peak_rows {sizes fits corner netlists run root} {
     set figures [simulate $run peaks [peaks_deck $sizes $corner $netlists $root]]
@@ -206,14 +249,18 @@ proc agreement::judge {rows} {
         error "agreement: no prediction to judge"
     }
     set limit [expr {100.0 * $bar}]
+    set width 26
+    foreach row $rows {
+        set width [expr {max($width, [string length [dict get $row name]])}]
+    }
     set lines {}
     set failures {}
     set worst -1.0
     foreach row $rows {
         dict with row {}
         set off [error_pct $name $predicted $simulated]
-        set line [format "%-26s predicted %-11.5g ngspice %-11.5g %-3s %+7.2f%%  margin %6.2f points" \
-            $name $predicted $simulated $unit $off [expr {$limit - abs($off)}]]
+        set line [format "%-*s predicted %-11.5g ngspice %-11.5g %-3s %+7.2f%%  margin %6.2f points" \
+            $width $name $predicted $simulated $unit $off [expr {$limit - abs($off)}]]
         if {[dict exists $row patched]} {
             set other [error_pct $name $patched $simulated]
             append line [format "; with UT for UT/kappa %+.2f%%, margin %.2f points" \
@@ -240,8 +287,10 @@ proc agreement::judge {rows} {
 proc agreement::run {sizing netlists fit_folder corner run root} {
     set sizes [sizing::load $sizing]
     set fits [predict::fits $fit_folder $corner $sizes]
+    set least [least_fluid $sizes]
     file mkdir $run
     set rows [concat [bias_rows $sizes $fits $corner $netlists $run] \
+        [fluid_rows $sizes $fits $corner $netlists $run $least] \
         [peak_rows $sizes $fits $corner $netlists $run $root]]
     return [judge $rows]
 }

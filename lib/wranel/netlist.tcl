@@ -215,8 +215,8 @@ proc netlist::cascade {sizes} {
     return [cell $sizes $name $lines]
 }
 
-# Testbench values of the cascade: the reference currents as parameters,
-# and aids to its operating point. From the starting guesses at the ports
+# Testbench values of the cascade: the reference currents and the dr
+# bench's first level as parameters, and aids to its operating point. From the starting guesses at the ports
 # Newton's method alone converges at tt. Where it does not, source stepping
 # with the KLU solver took 12 s at ss against 45 s for gmin stepping down to
 # gmin = 1e-15 (doc/cascade_ac.rst, run T).
@@ -230,11 +230,32 @@ proc netlist::bench_values {sizes} {
             [sizing::number $sizes {bias iref_hi}] [sizing::number $sizes {bias iref_lo}]] \
         [format ".nodeset v(IREF_HI)=%s v(IREF_LO)=%s" \
             [sizing::number $sizes {bias vb_first}] [sizing::number $sizes {bias vb_last}]] \
-        ".nodeset v(IN)=$common_mode"]
+        ".nodeset v(IN)=$common_mode" \
+        "* First input level of the dr bench, V peak" \
+        ".param dr_level=[sizing::number $sizes {figures dr_aim_v}]" \
+        ".csparam dr_level=\{dr_level\}"]
     for {set k 1} {$k <= [sizing::units $sizes {targets stages}]} {incr k} {
         lappend lines ".nodeset v(A_$k)=$common_mode v(B_$k)=$common_mode"
     }
     return [join $lines \n]
+}
+
+# Tail currents of the first and the last stage of SIZES
+proc netlist::end_tails {sizes} {
+    if {![dict exists $sizes stages] || [llength [dict get $sizes stages]] == 0} {
+        error "netlist: the sizing has no stages"
+    }
+    set stages [dict get $sizes stages]
+    set tails {}
+    foreach index [list 0 [expr {[llength $stages] - 1}]] {
+        set stage [lindex $stages $index]
+        set amps [expr {[dict exists $stage ib] ? [dict get $stage ib] : ""}]
+        if {![ngspice::number $amps] || $amps <= 0} {
+            error "netlist: stage [expr {$index + 1}]: ib '$amps' is not a positive number"
+        }
+        lappend tails $amps
+    }
+    return $tails
 }
 
 # Testbench values of the cres bench: the reference of VB and its current
@@ -243,11 +264,12 @@ proc netlist::bench_values {sizes} {
 # device at the tail's current per unit, so its own mismatch moves R little.
 proc netlist::cres_values {sizes} {
     variable reference_units
+    lassign [end_tails $sizes] first last
     set stages [dict get $sizes stages]
     set per_unit [expr {double($reference_units) / [sizing::units $sizes {ota tail units}]}]
     set values [list \
-        ref_first [expr {[dict get [lindex $stages 0] ib] * $per_unit}] \
-        ref_last  [expr {[dict get [lindex $stages end] ib] * $per_unit}] \
+        ref_first [expr {$first * $per_unit}] \
+        ref_last  [expr {$last * $per_unit}] \
         f0_first  [dict get [lindex $stages 0] f0] \
         f0_last   [dict get [lindex $stages end] f0]]
     set lines [list "* cres_bias.spice written by wranel: bin/wranel netlist" \
@@ -261,23 +283,41 @@ proc netlist::cres_values {sizes} {
     return [join $lines \n]
 }
 
+# Testbench values of the hd3 bench: the tail current of the first and the
+# last stage, as parameters and as vectors of the control block
+proc netlist::section_values {sizes} {
+    lassign [end_tails $sizes] first last
+    set values [list tail_first $first tail_last $last]
+    set lines [list "* section_bias.spice written by wranel: bin/wranel netlist" \
+        "* Tail currents of the first and last stage for the hd3 bench" ""]
+    lappend lines ".param [join [lmap {name value} $values {format %s=%.6g $name $value}]]"
+    foreach {name value} $values {
+        lappend lines ".csparam $name=\{$name\}"
+    }
+    return [join $lines \n]
+}
+
 # ---------------------------------------------------------------------------
 # Files
 # ---------------------------------------------------------------------------
 
-# Every cell's file in FOLDER, and the testbench values of the cascade and
-# of the cres bench, each written aside and renamed
+# Every cell's file in FOLDER, and the testbench values of the cascade, of
+# the cres bench and of the hd3 bench, each written aside and renamed
 proc netlist::write {sizes folder} {
-    file mkdir $folder
     set cascade [cascade_name $sizes]
-    set written {}
+    set files {}
     foreach name [cells $sizes] {
-        set text "[expr {$name eq $cascade ? [cascade $sizes] : [$name $sizes]}]\n"
-        lappend written [sizing::replace [file join $folder $name.spice] $text]
+        dict set files $name.spice [expr {$name eq $cascade ? [cascade $sizes] : [$name $sizes]}]
     }
-    lappend written [sizing::replace [file join $folder ${cascade}_bias.spice] \
-        "[bench_values $sizes]\n"]
-    lappend written [sizing::replace [file join $folder cres_bias.spice] \
-        "[cres_values $sizes]\n"]
+    dict set files ${cascade}_bias.spice [bench_values $sizes]
+    dict set files cres_bias.spice [cres_values $sizes]
+    dict set files section_bias.spice [section_values $sizes]
+
+    # Every text is made before the first file is written
+    file mkdir $folder
+    set written {}
+    dict for {name text} $files {
+        lappend written [sizing::replace [file join $folder $name] "$text\n"]
+    }
     return $written
 }

@@ -15,6 +15,14 @@ namespace eval ngspice {
         set ng_nomodcheck
     }
 
+    # Words of the kit's file names for each resistor and capacitor corner
+    # of a crossing: the parameter files, then the rescap files
+    variable passives {
+        low     {low  low}
+        nominal {nom  typical}
+        high    {high high}
+    }
+
     # Lines that make a run's results worthless
     variable failures {^\s*(Error|ERROR|Fatal|FATAL)\y|^Warning from checkvalid|simulation\(s\) aborted|Timestep too small|no such command|Unable to open input file|^Undefined parameter}
 }
@@ -44,6 +52,70 @@ proc ngspice::models {corner} {
 proc ngspice::header {corner {temp 27}} {
     variable options
     return [join [list [models $corner] ".option $options" ".temp $temp" ".param vdd=1.8"] \n]
+}
+
+# Header at a crossing of process, resistor and capacitor corners (low,
+# nominal or high), supply and temperature. It is built from the kit's
+# continuous models, as the sign-off's is, with the corners chosen apart and
+# no mismatch. The combined library's sections pair ss and ff with nominal
+# resistors and capacitors only, so its files are included one by one.
+proc ngspice::crossing {process resistors capacitors vdd temp} {
+    variable pdk_root
+    variable pdk
+    variable options
+    variable passives
+    set kit [file join $pdk_root $pdk]
+    if {![file isdirectory $kit]} {
+        error "ngspice: no kit '$pdk' under $pdk_root"
+    }
+    set combined [file join $kit libs.tech combined]
+    if {![file readable [file join $combined continuous parameters_fet_$process.spice]]} {
+        error "ngspice: the $pdk kit has no process '$process'"
+    }
+    foreach {kind corner} [list resistor $resistors capacitor $capacitors] {
+        if {![dict exists $passives $corner]} {
+            error "ngspice: no $kind corner '$corner', only low, nominal and high"
+        }
+    }
+    foreach {name value} [list supply $vdd temperature $temp] {
+        if {![number $value]} {
+            error "ngspice: the $name '$value' is no number"
+        }
+    }
+    lassign [dict get $passives $resistors] res_parameters res_rescap
+    lassign [dict get $passives $capacitors] cap_parameters cap_rescap
+
+    # Kit files in the order of the combined library's sections
+    set files [list \
+        continuous/parameters_fet_$process.spice \
+        continuous/parameters_res_$res_parameters.spice \
+        continuous/parameters_cap_$cap_parameters.spice \
+        continuous/models_global.spice \
+        continuous/models_fet.spice \
+        continuous/models_bjt.spice \
+        continuous/models_diodes.spice \
+        continuous/models_resistors.spice \
+        continuous/models_capacitors.spice \
+        corners/$process.spice \
+        corners/$process/specialized_cells.spice \
+        rescap/res_${res_rescap}__cap_$cap_rescap.spice \
+        rescap/res_${res_rescap}__cap_${cap_rescap}__lin.spice]
+
+    set lines [list \
+        ".param MC_MM_SWITCH=0" \
+        ".param MC_PR_SWITCH=0" \
+        ".param corner_factor=1" \
+        ".param process_mc_factor=1" \
+        ".param mismatch_factor=1"]
+    foreach name $files {
+        set path [file join $combined $name]
+        if {![file readable $path]} {
+            error "ngspice: the $pdk kit has no $name in [file join libs.tech combined]"
+        }
+        lappend lines ".include $path"
+    }
+    lappend lines ".option $options" ".temp $temp" ".param vdd=$vdd"
+    return [join $lines \n]
 }
 
 # Write TEXT as the deck run.sp of FOLDER, and return its path

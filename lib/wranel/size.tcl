@@ -3,11 +3,12 @@
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] predict.tcl]
+source [file join [file dirname [info script]] volterra.tcl]
 
 namespace eval size {
     # Limits of the bias network
-    variable tail_least   3e-9
-    variable fluid_least  0.4e-9
+    variable tail_least   1.5e-9
+    variable fluid_least  0.2e-9
     variable density_most 0.25e-9
     variable line_least   45e6
     variable line_share   0.05
@@ -319,19 +320,19 @@ proc size::check_stages {stages} {
     variable density_most
     lassign [extreme $stages ib least] stage value
     if {$value < $tail_least} {
-        error [format "size: tail current %.3g nA at stage %d is under %.3g nA" \
+        error [format "size: tail current %.4g nA at stage %d is under %.4g nA" \
             [expr {$value * 1e9}] $stage [expr {$tail_least * 1e9}]]
     }
     lassign [extreme $stages fluid least] stage value
     if {$value < $fluid_least} {
-        error [format "size: fluid-resistor bias current %.3g nA at stage %d is\
-            under %.3g nA" [expr {$value * 1e9}] $stage [expr {$fluid_least * 1e9}]]
+        error [format "size: fluid-resistor bias current %.4g nA at stage %d is\
+            under %.4g nA" [expr {$value * 1e9}] $stage [expr {$fluid_least * 1e9}]]
     }
     foreach key {density_n density_p} device {nfet pfet} {
         lassign [extreme $stages $key greatest] stage value
         if {$value > $density_most} {
-            error [format "size: %s bias current density %.3g nA per unit W/L at\
-                stage %d is over %.3g nA" $device [expr {$value * 1e9}] $stage \
+            error [format "size: %s bias current density %.4g nA per unit W/L at\
+                stage %d is over %.4g nA" $device [expr {$value * 1e9}] $stage \
                 [expr {$density_most * 1e9}]]
         }
     }
@@ -563,6 +564,12 @@ proc size::run {targets folder} {
         lappend rows $row
     }
     dict set sizes stages $rows
+
+    # Input levels at which the model reads 1% HD3 at the dr bench's tap,
+    # and the middle of the bench's counted window, where its first
+    # transient runs
+    dict set sizes figures dr_1pct_v [format %.4g [volterra::level $sizes $fit $volterra::dr_target]]
+    dict set sizes figures dr_aim_v [format %.4g [volterra::level $sizes $fit $volterra::dr_aim]]
     return $sizes
 }
 

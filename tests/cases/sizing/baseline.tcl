@@ -4,7 +4,7 @@ set cochlea {
         peaks          {7900 470}
         stages         16
         linear_range   0.0292
-        cap_budget     132e-12
+        cap_budget     66e-12
         q              1.0
         alpha          3.0
     }
@@ -24,15 +24,15 @@ set cochlea {
         load           {model pfet_01v8 w 4.0 l 4.0 units 1}
     }
     mimpair {
-        c1             {model cap_mim_m3_1 w 22.21 l 22.21 units 4 farads 3.99976e-12}
-        c2             {model cap_mim_m3_1 w 22.21 l 22.21 units 4 farads 3.99976e-12}
+        c1             {model cap_mim_m3_1 w 22.21 l 22.21 units 2 farads 1.99988e-12}
+        c2             {model cap_mim_m3_1 w 22.21 l 22.21 units 2 farads 1.99988e-12}
     }
     cres {
         body           {nfet T pfet T}
-        res_n          {model nfet_01v8 w 4.0 l 4.0 units 7}
-        res_p          {model pfet_01v8 w 4.0 l 4.0 units 7}
-        bias_n         {model nfet_01v8 w 4.0 l 4.0 units 21}
-        bias_p         {model pfet_01v8 w 4.0 l 4.0 units 23}
+        res_n          {model nfet_01v8 w 4.0 l 4.0 units 4}
+        res_p          {model pfet_01v8 w 4.0 l 4.0 units 4}
+        bias_n         {model nfet_01v8 w 4.0 l 4.0 units 12}
+        bias_p         {model pfet_01v8 w 4.0 l 4.0 units 13}
         sink           {model nfet_01v8 w 4.0 l 4.0 units 4}
         mirror_d       {model pfet_01v8 w 4.0 l 4.0 units 30}
         mirror_n       {model pfet_01v8 w 4.0 l 4.0 units 2}
@@ -46,46 +46,48 @@ set cochlea {
         ohms           3.09619e+06
     }
     apex {
-        ct             {model cap_mim_m3_1 w 23.88 l 23.88 units 2 farads 2.30976e-12}
-        rt             1.04407e+08
+        ct             {model cap_mim_m3_1 w 23.91 l 23.91 units 1 farads 1.15777e-12}
+        rt             2.07818e+08
     }
     bias {
-        diode_hi       {model nfet_01v8 w 4.0 l 4.0 units 3}
-        diode_lo       {model nfet_01v8 w 4.0 l 4.0 units 25}
-        iref_hi        5.54682e-08
-        iref_lo        3.73913e-08
-        diode_hi_amps  5.35605e-08
-        diode_lo_amps  3.9299e-08
+        diode_hi       {model nfet_01v8 w 4.0 l 4.0 units 5}
+        diode_lo       {model nfet_01v8 w 4.0 l 4.0 units 49}
+        iref_hi        4.65415e-08
+        iref_lo        3.65795e-08
+        diode_hi_amps  4.46333e-08
+        diode_lo_amps  3.84877e-08
         line_ohms      4.64429e+07
-        line_volts     0.0885988
-        line_amps      1.90769e-09
-        vb_first       0.4286
-        vb_last        0.34
+        line_volts     0.0886224
+        line_amps      1.9082e-09
+        vb_first       0.4033
+        vb_last        0.3147
     }
     figures {
         pair_range_v   0.06137
-        alpha_real     3.0008
+        alpha_real     2.9845
         ratio_n        3.0203
         ratio_p        3.2617
-        f0_first       12989
-        f0_last        1143.65
+        f0_first       12988.8
+        f0_last        1142.9
+        dr_1pct_v      0.2579
+        dr_aim_v       0.2408
     }
     stages {
-        {stage 1 f0 12989 peak 7899.79 g 3.26429e-07 ib 3.5707e-08 r 9.19282e+06 fluid 4.76094e-09 density_n 2.26711e-10 density_p 2.06997e-10 rn 1.82573e+07 rp 1.85158e+07 swing 0.001357}
-        {stage 2 f0 11046.5 peak 5789.21 g 2.77611e-07 ib 3.0367e-08 r 1.08094e+07 fluid 4.04893e-09 density_n 1.92806e-10 density_p 1.7604e-10 rn 2.14679e+07 rp 2.17718e+07 swing 0.001357}
-        {stage 3 f0 9394.45 peak 4549.99 g 2.36094e-07 ib 2.58255e-08 r 1.27102e+07 fluid 3.44341e-09 density_n 1.63972e-10 density_p 1.49713e-10 rn 2.5243e+07 rp 2.56004e+07 swing 0.001357}
-        {stage 4 f0 7989.49 peak 3686.59 g 2.00786e-07 ib 2.19633e-08 r 1.49453e+07 fluid 2.92844e-09 density_n 1.39449e-10 density_p 1.27323e-10 rn 2.9682e+07 rp 3.01022e+07 swing 0.001357}
-        {stage 5 f0 6794.65 peak 3034.14 g 1.70758e-07 ib 1.86786e-08 r 1.75735e+07 fluid 2.49048e-09 density_n 1.18595e-10 density_p 1.08282e-10 rn 3.49016e+07 rp 3.53957e+07 swing 0.001357}
-        {stage 6 f0 5778.5 peak 2522.35 g 1.45221e-07 ib 1.58852e-08 r 2.06638e+07 fluid 2.11803e-09 density_n 1.00858e-10 density_p 9.20882e-11 rn 4.10391e+07 rp 4.162e+07 swing 0.001357}
-        {stage 7 f0 4914.31 peak 2111.28 g 1.23503e-07 ib 1.35096e-08 r 2.42975e+07 fluid 1.80127e-09 density_n 8.57749e-11 density_p 7.83162e-11 rn 4.82559e+07 rp 4.89389e+07 swing 0.001357}
-        {stage 8 f0 4179.37 peak 1775.55 g 1.05033e-07 ib 1.14892e-08 r 2.85702e+07 fluid 1.53189e-09 density_n 7.29471e-11 density_p 6.66039e-11 rn 5.67417e+07 rp 5.75449e+07 swing 0.001357}
-        {stage 9 f0 3554.34 peak 1498.07 g 8.93248e-08 ib 9.77095e-09 r 3.35943e+07 fluid 1.30279e-09 density_n 6.20378e-11 density_p 5.66432e-11 rn 6.67197e+07 rp 6.76642e+07 swing 0.001357}
-        {stage 10 f0 3022.78 peak 1266.89 g 7.59661e-08 ib 8.30968e-09 r 3.95019e+07 fluid 1.10796e-09 density_n 5.27599e-11 density_p 4.81721e-11 rn 7.84524e+07 rp 7.9563e+07 swing 0.001357}
-        {stage 11 f0 2570.72 peak 1072.16 g 6.46052e-08 ib 7.06696e-09 r 4.64483e+07 fluid 9.42261e-10 density_n 4.48696e-11 density_p 4.09679e-11 rn 9.22483e+07 rp 9.35542e+07 swing 0.001357}
-        {stage 12 f0 2186.26 peak 916.865 g 5.49434e-08 ib 6.01008e-09 r 5.46163e+07 fluid 8.01344e-10 density_n 3.81592e-11 density_p 3.4841e-11 rn 1.0847e+08 rp 1.10006e+08 swing 0.001357}
-        {stage 13 f0 1859.3 peak 732.263 g 4.67265e-08 ib 5.11126e-09 r 6.42206e+07 fluid 6.81502e-10 density_n 3.24525e-11 density_p 2.96305e-11 rn 1.27545e+08 rp 1.2935e+08 swing 0.001357}
-        {stage 14 f0 1581.24 peak 686.599 g 3.97385e-08 ib 4.34686e-09 r 7.55138e+07 fluid 5.79582e-10 density_n 2.75991e-11 density_p 2.51992e-11 rn 1.49974e+08 rp 1.52097e+08 swing 0.001357}
-        {stage 15 f0 1344.76 peak 497.43 g 3.37955e-08 ib 3.69678e-09 r 8.8793e+07 fluid 4.92904e-10 density_n 2.34716e-11 density_p 2.14306e-11 rn 1.76347e+08 rp 1.78843e+08 swing 0.001357}
-        {stage 16 f0 1143.65 peak 470.121 g 2.87413e-08 ib 3.14392e-09 r 1.04407e+08 fluid 4.1919e-10 density_n 1.99614e-11 density_p 1.82256e-11 rn 2.07357e+08 rp 2.10293e+08 swing 0.001357}
+        {stage 1 f0 12988.8 peak 7909.68 g 1.63213e-07 ib 1.78533e-08 r 1.82861e+07 fluid 2.38044e-09 density_n 1.9837e-10 density_p 1.83111e-10 rn 3.65151e+07 rp 3.66294e+07 swing 0.001334}
+        {stage 2 f0 11045.9 peak 5796.4 g 1.38798e-07 ib 1.51827e-08 r 2.15026e+07 fluid 2.02436e-09 density_n 1.68696e-10 density_p 1.5572e-10 rn 4.29381e+07 rp 4.30726e+07 swing 0.001334}
+        {stage 3 f0 9393.53 peak 4555.5 g 1.18035e-07 ib 1.29115e-08 r 2.5285e+07 fluid 1.72153e-09 density_n 1.43461e-10 density_p 1.32426e-10 rn 5.0491e+07 rp 5.06491e+07 swing 0.001334}
+        {stage 4 f0 7988.37 peak 3690.9 g 1.00379e-07 ib 1.09801e-08 r 2.97326e+07 fluid 1.46401e-09 density_n 1.22001e-10 density_p 1.12616e-10 rn 5.93724e+07 rp 5.95584e+07 swing 0.001334}
+        {stage 5 f0 6793.4 peak 3037.6 g 8.53632e-08 ib 9.3376e-09 r 3.49626e+07 fluid 1.24501e-09 density_n 1.03751e-10 density_p 9.57703e-11 rn 6.98161e+07 rp 7.00348e+07 swing 0.001334}
+        {stage 6 f0 5777.18 peak 2525.16 g 7.25938e-08 ib 7.9408e-09 r 4.11126e+07 fluid 1.05877e-09 density_n 8.82311e-11 density_p 8.14441e-11 rn 8.20969e+07 rp 8.2354e+07 swing 0.001334}
+        {stage 7 f0 4912.98 peak 2113.58 g 6.17346e-08 ib 6.75295e-09 r 4.83444e+07 fluid 9.00393e-10 density_n 7.50328e-11 density_p 6.9261e-11 rn 9.65378e+07 rp 9.68402e+07 swing 0.001334}
+        {stage 8 f0 4178.06 peak 1777.42 g 5.24998e-08 ib 5.74279e-09 r 5.68482e+07 fluid 7.65705e-10 density_n 6.38087e-11 density_p 5.89004e-11 rn 1.13519e+08 rp 1.13874e+08 swing 0.001334}
+        {stage 9 f0 3553.07 peak 1499.61 g 4.46465e-08 ib 4.88373e-09 r 6.68479e+07 fluid 6.51164e-10 density_n 5.42637e-11 density_p 5.00896e-11 rn 1.33487e+08 rp 1.33905e+08 swing 0.001334}
+        {stage 10 f0 3021.57 peak 1268.14 g 3.79679e-08 ib 4.15318e-09 r 7.86065e+07 fluid 5.53758e-10 density_n 4.61465e-11 density_p 4.25967e-11 rn 1.56968e+08 rp 1.57459e+08 swing 0.001334}
+        {stage 11 f0 2569.58 peak 1073.18 g 3.22883e-08 ib 3.53191e-09 r 9.24335e+07 fluid 4.70922e-10 density_n 3.92435e-11 density_p 3.62248e-11 rn 1.84578e+08 rp 1.85157e+08 swing 0.001334}
+        {stage 12 f0 2185.2 peak 917.705 g 2.74583e-08 ib 3.00358e-09 r 1.08693e+08 fluid 4.00477e-10 density_n 3.33731e-11 density_p 3.08059e-11 rn 2.17046e+08 rp 2.17726e+08 swing 0.001334}
+        {stage 13 f0 1858.32 peak 733.325 g 2.33509e-08 ib 2.55428e-09 r 1.27812e+08 fluid 3.4057e-10 density_n 2.83809e-11 density_p 2.61977e-11 rn 2.55225e+08 rp 2.56024e+08 swing 0.001334}
+        {stage 14 f0 1580.33 peak 687.289 g 1.98579e-08 ib 2.17219e-09 r 1.50294e+08 fluid 2.89625e-10 density_n 2.41354e-11 density_p 2.22788e-11 rn 3.00119e+08 rp 3.01059e+08 swing 0.001334}
+        {stage 15 f0 1343.94 peak 498.124 g 1.68874e-08 ib 1.84725e-09 r 1.76731e+08 fluid 2.463e-10 density_n 2.0525e-11 density_p 1.89462e-11 rn 3.5291e+08 rp 3.54016e+08 swing 0.001334}
+        {stage 16 f0 1142.9 peak 470.55 g 1.43612e-08 ib 1.57093e-09 r 2.07818e+08 fluid 2.09457e-10 density_n 1.74547e-11 density_p 1.61121e-11 rn 4.14988e+08 rp 4.16288e+08 swing 0.001334}
     }
 }

@@ -1,0 +1,42 @@
+# ---------------------------------------------------------------------------
+# noise_post.tcl  Integrated velocity noise of the 16 taps
+# ---------------------------------------------------------------------------
+# Reads the spectra that benches/noise.sp wrote in SIGNOFF_DIR (or the
+# folder given) and prints each tap's rms noise over the band, and the
+# greatest. Any missing or garbled spectrum prints one Error line and
+# exits 1, and no figure is printed.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib wranel noise.tcl]
+
+# Band of the integral, Hz
+set low  100
+set high 10e3
+
+if {[llength $argv] == 1} {
+    set folder [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    puts "Error: noise_post: no folder given and SIGNOFF_DIR unset"
+    exit 1
+}
+
+set lines {}
+set greatest ""
+if {[catch {
+    for {set tap 1} {$tap <= 16} {incr tap} {
+        set rows [noise::read [file join $folder noise_tap$tap.txt]]
+        set microvolts [expr {1e6 * [noise::rms $rows $low $high]}]
+        lappend lines [format "noise%d_uv = %.5g" $tap $microvolts]
+        if {$greatest eq "" || $microvolts > $greatest} {
+            set greatest $microvolts
+        }
+    }
+} message]} {
+    puts "Error: noise_post: $message"
+    exit 1
+}
+
+lappend lines [format "noise_max_uv = %.5g" $greatest]
+puts [join $lines \n]

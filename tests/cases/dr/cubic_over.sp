@@ -1,0 +1,5 @@
+Cubic whose first level reads 1.37%
+.param start=0.235447 cubic=1 k=1.0309278 c_low=0 c_high=0 thr=1
+.csparam start={start}
+.include level.inc
+.end

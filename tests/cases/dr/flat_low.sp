@@ -1,0 +1,5 @@
+HD3 of 0.3% at every level
+.param start=0.1 cubic=0 k=0 c_low=0.0121090 c_high=0.0121090 thr=1
+.csparam start={start}
+.include level.inc
+.end

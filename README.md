@@ -12,13 +12,13 @@ wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its comm
 | `bin/wranel size`    | design/cochlea.tcl, the tt fits       | the sizing dictionary build/sizing/cochlea.tcl |
 | `bin/wranel netlist` | build/sizing/cochlea.tcl              | one SPICE file a cell in build/spice/, and the testbench values of the cascade and of the cres bench |
 | `bin/wranel ideal`   | the sizing, `--stages N`              | roll-off, phase and peak step of the ideal cascade, and with `--spice FILE` its subcircuit |
-| `bin/wranel predict` | the sizing, the fits at `--corner`    | gm and Req at `--ib`, or every tap's peak      |
+| `bin/wranel predict` | the sizing, the fits at `--corner`    | gm and Req at `--ib`, every tap's peak, or the input levels of 1% and 0.85% HD3 at tap 8 (`dr`) |
 
-checks/agreement.tcl holds wranel's gm, Req and tap peaks within 25% of ngspice on the netlists of build/spice, at 2 nA and 12 nA in both orders and on the 16 taps of the cascade. `make test` runs it, and `make agreement` runs it alone.
+checks/agreement.tcl holds wranel's gm, Req and tap peaks within 25% of ngspice on the netlists of build/spice, at 2 nA and 12 nA in both orders, Req also at the sizing's least fluid-resistor bias against 12 nA, and on the 16 taps of the cascade. `make test` runs it, and `make agreement` runs it alone.
 
 design/cochlea.tcl holds only the targets: the tap 1 and tap 16 peaks, the stage count, the linear range, the capacitor budget, Q and alpha. Every size follows from them, and both the netlists and the Magic Tcl generators in layout/ read the one sizing dictionary.
 
-The benches are plain ngspice decks in benches/. The hd3 bench (benches/hd3.sp) measures the section's HD3 at its resonance. The ac bench (benches/ac.sp) reads the velocity of all 16 taps of cascade16 in one AC run, and the supply bench (benches/supply.sp) its supply current, on cascade16 alone until the top cell exists. The cres bench (benches/cres.sp, with benches/cres_post.tcl) measures the fluid resistor at the first and last stage bias: R, its swing with the common mode and the harmonics of its channel current. The peak, skirt, harmonic, worst-case and peak-order steps that the benches share live in benches/measure.inc. doc/hd3.rst, doc/cascade_ac.rst and doc/cres.rst give their figures. tests/studies/tap8_harmonics.tcl is a study outside CI of tap 8's second and third harmonic (doc/cres.rst, section 7).
+The benches are plain ngspice decks in benches/. The hd3 bench (benches/hd3.sp) measures the section's HD3 at its resonance. The ac bench (benches/ac.sp) reads the velocity of all 16 taps of cascade16 in one AC run, and the supply bench (benches/supply.sp) its supply current, on cascade16 alone until the top cell exists. The cres bench (benches/cres.sp, with benches/cres_post.tcl) measures the fluid resistor at the first and last stage bias: R, its swing with the common mode and the harmonics of its channel current. The dr bench (benches/dr.sp, with benches/dr_post.tcl) finds the input level of 1% HD3 at tap 8 and prints the dynamic range over the tap's noise, and the noise bench (benches/noise.sp, with benches/noise_post.tcl) integrates the noise of all 16 taps. The peak, skirt, harmonic, level-search, worst-case and peak-order steps that the benches share live in benches/measure.inc. doc/hd3.rst, doc/cascade_ac.rst, doc/cres.rst and doc/dr.rst give their figures, and doc/dr.rst also gives the choice of C1 = 2 pF and the bias gates at the crossings that tests/crossings.test holds. tests/studies/tap8_harmonics.tcl is a study outside CI of tap 8's second and third harmonic (doc/cres.rst, section 7).
 
 ## 1 Commands
 
