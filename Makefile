@@ -93,13 +93,15 @@ fit-%:
 # ---------------------------------------------------------------------------
 
 # 300 fixed-seed samples of each bench at tt, on the extracted cells where
-# they are drawn and on the schematics elsewhere
+# they are drawn and on the schematics elsewhere. A run of the cascade
+# holds up to 3.6 GB during .noise, so the runs at once are capped.
 MC_BENCHES := hd3 ac supply cres dr
+MC_JOBS    ?= 4
 
 mc: all
 	mkdir -p build/mc
 	for bench in $(MC_BENCHES); do \
-	    signoff sim signoff/cochlea.toml $$bench --corner tt --samples 300 \
+	    signoff sim signoff/cochlea.toml $$bench --corner tt --samples 300 -j $(MC_JOBS) \
 	        > build/mc/$$bench.txt 2>&1 || exit 1; \
 	    tail -n 4 build/mc/$$bench.txt; \
 	done

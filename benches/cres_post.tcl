@@ -14,12 +14,8 @@ set periods 5
 set window  2
 set probe   0.001
 
-if {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts "Error: cres_post: no folder given and SIGNOFF_DIR unset"
+if {[catch {ngspice::post_folder $argv} folder]} {
+    puts "Error: cres_post: $folder"
     exit 1
 }
 

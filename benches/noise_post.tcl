@@ -9,16 +9,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib wranel noise.tcl]
 
-# Band of the integral, Hz
-set low  100
-set high 10e3
+lassign $noise::band low high
 
-if {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    puts "Error: noise_post: no folder given and SIGNOFF_DIR unset"
+if {[catch {ngspice::post_folder $argv} folder]} {
+    puts "Error: noise_post: $folder"
     exit 1
 }
 

@@ -124,8 +124,9 @@ far below the 0.1% that the peak-order row resolves.
 
 The rows below are from the signoff run of ``.ci/run`` in run V (run U gave
 the same figures), on the schematic of cascade16 with the fluid resistor as
-first built. doc/cres.rst, section 3, gives the same rows for the repaired
-fluid resistor. The samples are the 30
+first built and C1 = 4 pF. doc/cres.rst, section 3, gives the same rows for
+the repaired fluid resistor, and doc/dr.rst, section 5, for C1 = 2 pF with
+the halved floors, the point now sized. The samples are the 30
 fixed-seed mismatch samples at tt. Every binding row is met on the
 schematic, and stays open in signoff/pending until the layout of cascade16
 is extracted.

@@ -109,6 +109,11 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
 - Run AG: ``signoff run signoff/cochlea.toml --only spec`` on this tree
   (8 cores), timed by bash ``time``.
 - Run AH: ``.ci/run`` on a fresh clone of commit 7b0b915, as run M.
+- Runs AI to AP: the dr bench, the noise bench and the choice of C1, listed
+  in doc/dr.rst, section 8.
+- Run AQ: ``.ci/run`` on a fresh clone of commit 0fd2934, as run M, while
+  the 300-sample dr run of ``make mc`` used three of the other six cores.
+- Run AR: the dr bench's 300 samples of ``make mc`` (doc/dr.rst, section 8).
 - Run W: ``signoff sim signoff/cochlea.toml ac --corner tt --samples 300``
   and the same of the supply bench, as ``make mc`` runs them, on the tree
   of commit 364af90 under ``taskset -c 2-7``, timed by /usr/bin/time.
@@ -296,6 +301,10 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
      - not timed
      - 431.2
      - Q
+   * - ``make mc``, dr bench, 300 samples, 3 at once (outside CI)
+     - 3826 on 3 cores
+     - not timed
+     - AR
    * - ``make mc``, hd3 bench, 300 samples (outside CI)
      - 380
      - not timed
@@ -378,6 +387,26 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
      - not timed
      - 1255
      - AH
+   * - dr bench, 3 corners and 30 samples, one transient in each run
+     - not timed
+     - 1282 (38.8 a run)
+     - AQ
+   * - noise bench, 16 sweeps at tt
+     - not timed
+     - 165
+     - AQ
+   * - signoff spec, hd3, ac, supply, cres, dr and noise benches
+     - not timed
+     - 1647
+     - AQ
+   * - signoff faults, mim_spacing and ut_for_ut_over_kappa
+     - not timed
+     - 91
+     - AQ
+   * - ``.ci/run``, whole, with the dr and noise benches
+     - not timed
+     - 1998
+     - AQ
 
 signoff runs its checks side by side, so the whole run is shorter than the sum
 of its checks. Run A used 16.6 s of user time and 1.8 s of system time, about
@@ -440,3 +469,15 @@ tests/cres.test take about 50 s of one core. The rest of the rise was not
 split by step. The wider copy of the tail adds 27 kit devices to each of
 the 17 cres of cascade16, 459 in all, to every run of the ac and supply
 benches. The whole run stays inside the 60 minutes on two cores.
+
+Run AQ used 3353 s of user time and 153 s of system time, about 58
+CPU-minutes, against 92 in the plan's budget and 37 in run AH, and took
+33.3 minutes on two cores. The dr bench took 21.4 CPU-minutes of its 30:
+each of its 33 runs ran one transient, because wranel's first level read
+between 0.71% and 0.92% HD3 in every run. One run is an AC sweep, a .noise
+sweep and a transient of 6 periods, each with its own operating point.
+The noise bench adds 2.8 CPU-minutes. Each run of either bench holds about
+2.3 GB, and 3.6 GB during .noise, so two cores need about 7 GB; on this
+machine eight at once ran out of memory (doc/dr.rst, run AK). The
+tcltest step now holds 450 cases, among them the crossing test (about a
+minute of one core) and the level search's decks.

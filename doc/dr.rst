@@ -327,8 +327,48 @@ these runs the first levels (216 mV and 254 mV) were appended to the
 copies' testbench values, and dr8_db came from benches/dr_post.tcl run on
 each run's files afterwards. 16 of the 33 runs at 2 pF took two
 transients, because the first level read over 1%; at the chosen point the
-first level is wranel's (240.8 mV), and the run at tt took one transient
-(49.70 dB, run AP).
+first level is wranel's (240.8 mV), and every one of the 33 runs of
+``.ci/run`` took one transient (run AQ). Its figures are listed below; the
+ac and supply rows equal those of run AK, whose sizing is the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 20 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Worst sample
+     - Limit
+   * - dr8_db
+     - 49.70
+     - 50.54
+     - 48.74
+     - 48.95 (28)
+     - >= 40
+   * - noise8_uv
+     - 92.85
+     - 88.44
+     - 97.77
+     - 93.55 (4)
+     - none
+   * - hd3_8_pct at 240.8 mV
+     - 0.812
+     - 0.904
+     - 0.719
+     - 0.706 to 0.916
+     - 0.7 to 1
+
+The same bench over 300 fixed-seed samples at tt, as ``make mc`` runs it
+(run AR), gave dr8_db from 48.95 dB (sample 28, the worst of the CI's 30
+too) to 50.96 dB with a sigma of 0.26 dB, and noise8_uv from 91.78 uV to
+93.89 uV. 294 runs took one transient and 6 took two.
+
+The hd3 bench of the 2 pF section, at the tails that the sizing now gives
+it, read 0.0190% at 20 mV at its worst corner (ff), 0.0269% in the worst
+sample and 0.0325% at 29.2 mV (run AQ).
+
 
 6 Floors and the crossings
 ==========================
@@ -485,3 +525,8 @@ one thread a simulation.
   benches with ``--corner ff --at temp=85 --at vdd=1.62``, on this tree.
 - Run AP: the sweep of section 7 and ``signoff sim signoff/cochlea.toml dr
   --corner tt --schematic --samples 0`` on this tree.
+- Run AQ: ``.ci/run`` on a fresh clone of commit 0fd2934 on two cores
+  (doc/ci_budget.rst).
+- Run AR: ``signoff sim signoff/cochlea.toml dr --corner tt --samples 300
+  -j 3`` on this tree, as ``make mc`` runs it, on three cores beside run AQ:
+  63.8 minutes, 185 minutes of user time.

@@ -15,7 +15,11 @@ made it, from the runs of doc/ci_budget.rst.
 ---------
 
 benches/hd3.sp instantiates ``section`` and runs it at the tail currents of
-stage 1 and stage 16 of the baseline. The bias comes from a diode-connected
+stage 1 and stage 16 of the sizing, which ``bin/wranel netlist`` writes to
+build/spice/section_bias.spice (17.85 nA and 1.571 nA at C1 = 2 pF). The
+figures below were taken on the 4 pF section at the first fixed tails of
+36 nA and 3.2 nA, and doc/dr.rst, section 5, gives the rows of the 2 pF
+section. The bias comes from a diode-connected
 nfet_01v8 unit (W/L = 4/4) of the testbench, fed at half the tail current,
 since the tail holds two such units. At each bias an AC sweep from 100 Hz to
 100 kHz at 100 points a decade finds the velocity peak f0, the global maximum
@@ -37,7 +41,7 @@ The bench prints the figures below.
    * - hd3_29mv_pct
      - HD3 at 29.2 mV peak, the larger of the two biases (%)
    * - f0_stage1_hz, f0_stage16_hz
-     - velocity peak at the tail of stage 1 (36 nA) and stage 16 (3.2 nA)
+     - velocity peak at the tail of stage 1 and of stage 16
    * - hd3_20mv_stage1_pct and the like
      - HD3 at each level and bias
 

@@ -160,4 +160,31 @@ test ngspice-bench-no-cell {a bench with a missing cell netlist fails} -body {
     ngspice::bench [file join $root benches hd3.sp] tt [file join $runs none.spice]
 } -returnCodes error -match glob -result {ngspice: no cell netlist *none.spice}
 
+# ---------------------------------------------------------------------------
+# Post scripts' folder
+# ---------------------------------------------------------------------------
+
+test ngspice-post-folder-argument {a post script's one argument is its folder, over SIGNOFF_DIR} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) /run/from/signoff
+} -body {
+    list [ngspice::post_folder {given}] [ngspice::post_folder {}]
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved
+} -result {given /run/from/signoff}
+
+test ngspice-post-folder-none {no argument and no SIGNOFF_DIR fails} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    ngspice::post_folder {}
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -result {no folder given and SIGNOFF_DIR unset}
+
+test ngspice-post-folder-two {two arguments fail} -body {
+    ngspice::post_folder {one two}
+} -returnCodes error -result {one run folder expected, 2 given}
+
 cleanupTests

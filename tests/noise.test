@@ -221,7 +221,7 @@ test noise-results-missing-key {a result file without fund_v fails} -body {
 
 test noise-results-twice {a key written twice fails} -body {
     noise::results [file join $cases dr_twice.txt] {level_v fund_v hd3_pct}
-} -returnCodes error -result {noise: dr_twice.txt holds fund_v twice}
+} -returnCodes error -result {noise: dr_twice.txt: fund_v is printed twice}
 
 test noise-results-garbled {a value that is no number fails} -body {
     noise::results [file join $cases dr_garbled.txt] {level_v fund_v hd3_pct}

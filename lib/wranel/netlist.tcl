@@ -216,10 +216,11 @@ proc netlist::cascade {sizes} {
 }
 
 # Testbench values of the cascade: the reference currents and the dr
-# bench's first level as parameters, and aids to its operating point. From the starting guesses at the ports
-# Newton's method alone converges at tt. Where it does not, source stepping
-# with the KLU solver took 12 s at ss against 45 s for gmin stepping down to
-# gmin = 1e-15 (doc/cascade_ac.rst, run T).
+# bench's first level as parameters, and aids to its operating point. Where
+# Newton's method from the starting guesses at the ports does not converge,
+# source stepping with the KLU solver took 12 s at ss against 45 s for gmin
+# stepping down to gmin = 1e-15 (doc/cascade_ac.rst, run T). At ss and
+# -40 C the aids end on a false operating point (doc/dr.rst, section 6).
 proc netlist::bench_values {sizes} {
     variable common_mode
     set cascade [cascade_name $sizes]

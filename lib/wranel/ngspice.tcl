@@ -118,6 +118,21 @@ proc ngspice::crossing {process resistors capacitors vdd temp} {
     return [join $lines \n]
 }
 
+# Run folder of a bench's post script: its one argument, else the
+# SIGNOFF_DIR that signoff sets
+proc ngspice::post_folder {arguments} {
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    }
+    if {[llength $arguments] > 1} {
+        error "one run folder expected, [llength $arguments] given"
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    error "no folder given and SIGNOFF_DIR unset"
+}
+
 # Write TEXT as the deck run.sp of FOLDER, and return its path
 proc ngspice::deck {folder text} {
     file mkdir $folder

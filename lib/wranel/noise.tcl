@@ -7,20 +7,30 @@ source [file join [file dirname [info script]] ngspice.tcl]
 namespace eval noise {
     # Band ends may miss the sweep's own by this much, relative
     variable slack 1e-6
+
+    # Band of the benches' integrals, Hz
+    variable band {100 10e3}
+}
+
+# Text of the file PATH, a KIND of file that a bench wrote
+proc noise::contents {path kind} {
+    set name [file tail $path]
+    if {![file exists $path]} {
+        error "noise: no $kind $name"
+    }
+    if {[catch {open $path} channel]} {
+        error "noise: $kind $name can't be read"
+    }
+    set text [::read $channel]
+    close $channel
+    return $text
 }
 
 # Rows {frequency density} of a spectrum that wrdata wrote: two numbers a
 # line, frequencies positive and rising, densities in V/sqrt(Hz)
 proc noise::read {path} {
     set name [file tail $path]
-    if {![file exists $path]} {
-        error "noise: no spectrum $name"
-    }
-    if {[catch {open $path} channel]} {
-        error "noise: spectrum $name can't be read"
-    }
-    set text [::read $channel]
-    close $channel
+    set text [contents $path spectrum]
     if {[string trim $text] eq ""} {
         error "noise: spectrum $name is empty"
     }
@@ -113,36 +123,21 @@ proc noise::rms {rows low high} {
 }
 
 # Figures of a small result file of NAME = NUMBER lines, as a dict of KEYS.
-# A line of any other form, a key written twice, a missing key or a value
-# that is no number fails.
+# The lines are read as ngspice::figures reads a run's printout, and a line
+# of any other form or a missing key fails as well.
 proc noise::results {path keys} {
     set name [file tail $path]
-    if {![file exists $path]} {
-        error "noise: no result file $name"
-    }
-    if {[catch {open $path} channel]} {
-        error "noise: result file $name can't be read"
-    }
-    set text [::read $channel]
-    close $channel
+    set text [contents $path "result file"]
 
-    set found {}
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$} $line - key value]} {
+        if {[string trim $line] ne "" && ![regexp {^[A-Za-z_]\w* = \S*\s*$} $line]} {
             error "noise: $name line $number: '[string trim $line]' is not NAME = VALUE"
         }
-        if {[dict exists $found $key]} {
-            error "noise: $name holds $key twice"
-        }
-        if {![ngspice::number $value]} {
-            error "noise: $name: $key = '$value' is no number"
-        }
-        dict set found $key $value
+    }
+    if {[catch {ngspice::figures $text} found]} {
+        error "noise: $name: [string map {"ngspice: " ""} $found]"
     }
     set figures {}
     foreach key $keys {
