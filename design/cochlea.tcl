@@ -6,8 +6,8 @@
 #
 # The budget of 66 pF gives C1 = C2 = 2 pF, half of the 132 pF point. On the
 # schematic of cascade16 both points met every ac row at tt, ss and ff and
-# over 30 samples, and the 2 pF point kept dr8_db at 47.6 dB or more with
-# 0.83 uA against 1.53 uA (doc/dr.rst, section 5, runs AK and AM).
+# over 30 samples, and the 2 pF point kept dr8_db at 49.09 dB or more with
+# 0.83 uA against 1.53 uA (doc/dr.rst, section 5, run AK).
 
 set targets {
     peaks        {7900 470}

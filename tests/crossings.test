@@ -191,4 +191,13 @@ test crossings-fast-hot-apex {A_16 sits within 5 mV of IN at the fast and hot cr
     expr {abs($offset) <= $apex_limit ? "within 5 mV" : $line}
 } -result {within 5 mV}
 
+# The testbench values' aids alone solved a false point here, A_16 at
+# 0.06 V, so the gates above count only with the apex at IN
+test crossings-slow-cold-apex {A_16 sits within 5 mV of IN at the slow and cold crossing} -body {
+    set offset [figure slow_cold apex_offset_v]
+    set line [format "A_16 - IN at slow and cold: %+.3f mV" [expr {1e3 * $offset}]]
+    puts $line
+    expr {abs($offset) <= $apex_limit ? "within 5 mV" : $line}
+} -result {within 5 mV}
+
 cleanupTests
