@@ -8,8 +8,8 @@ ROOT     := $(CURDIR)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS    := ota mimpair section
-SPICE    := $(CELLS) cres biasseg stage cascade16
+CELLS    := ota mimpair section cres biasseg
+SPICE    := $(CELLS) stage cascade16
 TARGETS  := design/cochlea.tcl
 SIZING   := build/sizing/cochlea.tcl
 FIT_TT   := tests/cases/fit/nfet_01v8_tt.tcl tests/cases/fit/pfet_01v8_tt.tcl
@@ -18,7 +18,7 @@ NETLISTS := $(SPICE:%=build/spice/%.spice) build/spice/cascade16_bias.spice buil
             build/spice/section_bias.spice
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all sizing netlists layout test agreement signoff mc fit clean
+.PHONY: all sizing netlists layout extracted test agreement signoff mc fit clean
 
 all: sizing netlists layout
 
@@ -47,6 +47,8 @@ LAYOUT_SOURCES := $(SIZING) lib/wranel/sizing.tcl layout/build.tcl layout/common
 build/gds/ota.gds: layout/ota.tcl $(LAYOUT_SOURCES)
 build/gds/mimpair.gds: layout/mimpair.tcl $(LAYOUT_SOURCES)
 build/gds/section.gds: layout/section.tcl layout/ota.tcl layout/mimpair.tcl $(LAYOUT_SOURCES)
+build/gds/cres.gds: layout/cres.tcl $(LAYOUT_SOURCES)
+build/gds/biasseg.gds: layout/biasseg.tcl $(LAYOUT_SOURCES)
 
 # Magic leaves its own files in the cell's run folder
 build/gds/%.gds:
@@ -55,12 +57,21 @@ build/gds/%.gds:
 	    || { tail -n 20 magic.log; exit 1; }
 	test -s $@ || { tail -n 20 build/magic/$*/magic.log; exit 1; }
 
+# Extracted leaves for the tests that simulate them against their schematics
+EXTRACTED := build/extracted/cres.spice build/extracted/biasseg.spice
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice signoff/cochlea.toml
+	signoff extract signoff/cochlea.toml $*
+	test -s $@
+
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
 # Sign-off runs first so the test count is the last line
-test: all
+test: all extracted
 	@status=0; \
 	signoff run signoff/cochlea.toml || status=1; \
 	tclsh checks/agreement.tcl || status=1; \
@@ -93,15 +104,16 @@ fit-%:
 # ---------------------------------------------------------------------------
 
 # 300 fixed-seed samples of each bench at tt, on the extracted cells where
-# they are drawn and on the schematics elsewhere. A run of the cascade
-# holds up to 3.6 GB during .noise, so the runs at once are capped.
+# they are drawn and on the schematics elsewhere, with the rows of
+# signoff/mc.toml that CI leaves out. A run of the cascade holds up to
+# 3.6 GB during .noise, so the runs at once are capped.
 MC_BENCHES := hd3 ac supply cres dr
 MC_JOBS    ?= 4
 
 mc: all
 	mkdir -p build/mc
 	for bench in $(MC_BENCHES); do \
-	    signoff sim signoff/cochlea.toml $$bench --corner tt --samples 300 -j $(MC_JOBS) \
+	    signoff sim signoff/mc.toml $$bench --corner tt --samples 300 -j $(MC_JOBS) \
 	        > build/mc/$$bench.txt 2>&1 || exit 1; \
 	    tail -n 4 build/mc/$$bench.txt; \
 	done

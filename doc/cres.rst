@@ -23,9 +23,10 @@ to peak at f0, and the velocity taps carried a large second harmonic.
 
 The sizing dictionary names the body of each pair (``cres body {nfet T
 pfet T}``). ``bin/wranel netlist`` puts the bodies of res_n and bias_n on
-that net. No layout of cres exists yet, and its generator is to draw from
-the same entry. A body on VSS is still accepted, so that the earlier cell
-can be rebuilt for comparison. The resistor and its bias devices keep
+that net, and layout/cres.tcl draws the p-well and its deep n-well from
+the same entry (doc/layout.rst). A body on VSS is still accepted, so that
+the earlier cell can be rebuilt for comparison; the generator then draws
+the nfet pair on the substrate. The resistor and its bias devices keep
 their counts (nfet 21 to 7, pfet 23 to 7, the same at every stage), and
 the copy of the tail and the mirrors behind it now hold twice their units
 (section 6).

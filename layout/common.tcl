@@ -198,3 +198,62 @@ proc layout::edge_ports {layer left right length width heights table {index 1}} 
     }
     return $index
 }
+
+# ---------------------------------------------------------------------------
+# Unit rows and child ports
+# ---------------------------------------------------------------------------
+
+# Kit generator parameters of a one-finger unit of DEVICE, a dict with w and l
+proc layout::unit_parameters {device} {
+    return [list w [dict get $device w] l [dict get $device l] nf 1 m 1 \
+        guard 0 topc 0 botc 1 polycov 50 full_metal 1 \
+        viasrc 100 viadrn 100 viagate 100]
+}
+
+# Units of a row of ROLES (role count pairs) at PITCH around CENTRE, each
+# as {name x drain} and named role_1, role_2 and so on. The drain of each
+# unit faces the row centre, or the row ends when OUTWARD is set.
+proc layout::row {roles centre pitch {outward 0}} {
+    set units {}
+    set numbers {}
+    foreach {role count} $roles {
+        for {set index 1} {$index <= $count} {incr index} {
+            dict incr numbers $role
+            lappend units ${role}_[dict get $numbers $role]
+        }
+    }
+    set count [llength $units]
+    set placed {}
+    for {set k 0} {$k < $count} {incr k} {
+        set offset [expr {$k - ($count - 1) / 2.0}]
+        set x [expr {$centre + $offset * $pitch}]
+        set left [expr {$offset < 0}]
+        if {$outward} {
+            set drain [expr {$left ? "left" : "right"}]
+        } else {
+            set drain [expr {$left ? "right" : "left"}]
+        }
+        lappend placed [list [lindex $units $k] $x $drain]
+    }
+    return $placed
+}
+
+# PORTS of a child cell placed at X Y, as the parent sees them
+proc layout::moved_ports {ports x y} {
+    set moved {}
+    dict for {name port} $ports {
+        lassign $port layer x1 y1 x2 y2
+        dict set moved $name [list $layer [expr {$x1 + $x}] [expr {$y1 + $y}] \
+            [expr {$x2 + $x}] [expr {$y2 + $y}]]
+    }
+    return $moved
+}
+
+# Centre of a port {layer x1 y1 x2 y2}
+proc layout::port_x {port} {
+    return [expr {([lindex $port 1] + [lindex $port 3]) / 2.0}]
+}
+
+proc layout::port_y {port} {
+    return [expr {([lindex $port 2] + [lindex $port 4]) / 2.0}]
+}

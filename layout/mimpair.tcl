@@ -35,43 +35,61 @@ proc mimpair::tap {x y} {
     layout::stack $x $y $tap_size
 }
 
-proc draw_mimpair {sizes} {
-    variable mimpair::plate_space
-    variable mimpair::tap_drop
-    variable mimpair::strap
-
-    cellname create mimpair
-    load mimpair
-    set pair [dict get $sizes mimpair]
-
-    # C2 on the left, C1 beside it at one plate gap
-    set c2 [mimpair::column c2 [dict get $pair c2] 0 0]
+# C2 on the left, C1 beside it at one plate gap; returns both outlines
+proc mimpair::place {pair} {
+    variable plate_space
+    set c2 [column c2 [dict get $pair c2] 0 0]
     set width [expr {[lindex $c2 2] - [lindex $c2 0]}]
-    set c1 [mimpair::column c1 [dict get $pair c1] [expr {$width + $plate_space}] 0]
-    lassign $c2 left bottom - top
-    set right [lindex $c1 2]
+    set c1 [column c1 [dict get $pair c1] [expr {$width + $plate_space}] 0]
+    return [list $c2 $c1]
+}
 
-    # Plate straps of the generator, in cell coordinates
-    set c2_top    [expr {([lindex $c2 0] + [lindex $c2 2]) / 2.0 - 0.73}]
-    set c1_top    [expr {([lindex $c1 0] + [lindex $c1 2]) / 2.0 - 0.73}]
-    set c2_bottom [expr {[lindex $c2 2] - $strap / 2.0}]
-    set c1_bottom [expr {[lindex $c1 2] - $strap / 2.0}]
+# Plate straps of the generator in cell coordinates, by the net each
+# carries: the top and bottom plates of C2, then those of C1
+proc mimpair::straps {c2 c1} {
+    variable strap
+    return [list \
+        A   [expr {([lindex $c2 0] + [lindex $c2 2]) / 2.0 - 0.73}] \
+        B   [expr {[lindex $c2 2] - $strap / 2.0}] \
+        E   [expr {([lindex $c1 0] + [lindex $c1 2]) / 2.0 - 0.73}] \
+        VSS [expr {[lindex $c1 2] - $strap / 2.0}]]
+}
 
-    # Substrate tap on the VSS strap
+# Substrate tap on the VSS strap at X, below the columns' lower edge
+# BOTTOM; returns the tap's height
+proc mimpair::route {x bottom} {
+    variable tap_drop
+    variable strap
     set tap_y [expr {$bottom - $tap_drop}]
-    layout::vline m4 $c1_bottom $bottom $tap_y $strap
-    mimpair::tap $c1_bottom $tap_y
+    layout::vline m4 $x $bottom $tap_y $strap
+    tap $x $tap_y
+    return $tap_y
+}
 
-    # Ports on met4 at the top edge, painted in this cell to carry the labels
+# Ports on met4 at the top edge, painted in this cell to carry the labels
+proc mimpair::ports {straps top} {
+    variable strap
     set low [expr {$top - $strap}]
     set index 1
-    foreach {name x} [list A $c2_top B $c2_bottom E $c1_top VSS $c1_bottom] {
+    dict for {name x} $straps {
         set half [expr {$strap / 2.0}]
         layout::rect m4 [expr {$x - $half}] $low [expr {$x + $half}] $top
         layout::port $name $index m4 [expr {$x - $half}] $low [expr {$x + $half}] $top
         incr index
     }
     port VSS use ground
+}
+
+proc draw_mimpair {sizes} {
+    cellname create mimpair
+    load mimpair
+
+    lassign [mimpair::place [dict get $sizes mimpair]] c2 c1
+    lassign $c2 left bottom - top
+    set right  [lindex $c1 2]
+    set straps [mimpair::straps $c2 $c1]
+    set tap_y  [mimpair::route [dict get $straps VSS] $bottom]
+    mimpair::ports $straps $top
 
     # Outline of the two columns and the tap height, for a parent cell
     set mimpair::outline [list $left $bottom $right $top]

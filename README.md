@@ -2,7 +2,7 @@
 
 Wranel is a 16-stage passive silicon cochlea filter bank on SKY130 (sky130A) with a 16:1 differential tap readout, for the front end of a hearing instrument. Each stage is a basilar-membrane section of two bump-linearised transconductors (`ota`) and a MiM capacitor pair (`mimpair`), joined along a ladder of CMOS fluid resistors. The repository also holds wranel, the Tcl tool that fits the device model, sizes every cell and writes its netlists.
 
-The cells drawn and signed off so far are `ota`, `mimpair` and `section`. The fluid resistor `cres`, the bias-line segment `biasseg`, the `stage` and `cascade16` exist as schematics, which sign-off holds to the specification's rows until they are drawn.
+The cells drawn so far, with DRC, LVS and extraction passing in sign-off, are `ota`, `mimpair`, `section`, the fluid resistor `cres` and the bias-line segment `biasseg` (doc/layout.rst). The `stage` and `cascade16` exist as schematics, which sign-off holds to the specification's rows until they are drawn.
 
 wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its commands are listed below. doc/fit.rst gives the committed fits, doc/sizing.rst the sizing rules and the baseline, and doc/predict.rst the predictions, the ideal cascade and the agreement check.
 
@@ -27,9 +27,9 @@ The commands below build and test the project from its root. CI runs the first t
 | Command     | Result                                                                  |
 |-------------|-------------------------------------------------------------------------|
 | `make`      | the sizing, every netlist (build/spice/) and every layout (build/gds/)  |
-| `make test` | `signoff run signoff/cochlea.toml`, the agreement check, then every tcltest case |
+| `make test` | the extracted `cres` and `biasseg` (build/extracted/), `signoff run signoff/cochlea.toml`, the agreement check, then every tcltest case |
 | `make agreement` | the agreement check alone                                          |
-| `make mc`   | 300 Monte Carlo samples of each bench at tt, outside CI (build/mc/)     |
+| `make mc`   | 300 Monte Carlo samples of each bench at tt, outside CI (build/mc/), with the rows of signoff/mc.toml |
 | `make fit`  | the six device fits in tests/cases/fit, from `bin/wranel fit`           |
 
 `make test` ends with the line `N passed, N failed`, and fails when sign-off fails, the agreement check fails, or a case fails that tests/misses.txt does not list. `.ci/run` installs what is missing, calls `make test`, and prints signoff/pending and tests/misses.txt.
