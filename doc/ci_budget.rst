@@ -114,6 +114,19 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
 - Run AQ: ``.ci/run`` on a fresh clone of commit 0fd2934, as run M, while
   the 300-sample dr run of ``make mc`` used three of the other six cores.
 - Run AR: the dr bench's 300 samples of ``make mc`` (doc/dr.rst, section 8).
+- Run AS: ``.ci/run`` on a fresh clone of commit efaa255, which drew cres
+  and biasseg, as run M.
+- Run AT: ``.ci/run`` on a fresh clone of the commit that tied the deep
+  n-well of cres to T, as run M.
+- Run AU: ``signoff sim signoff/cochlea.toml cres --corner tt``, on the
+  extracted cres and ota, and the same with ``--schematic``, each at tt and
+  over the 30 samples on 8 cores, on the tree of commit efaa255, timed by
+  bash ``time``.
+- Run AV: tests/cres_layout.test and tests/biasseg.test alone, on the tree
+  of run AT.
+- Run AW: the cres bench at tt through ngspice::bench on copies of the
+  extracted cres of commit efaa255 with one kind of parasitic removed or
+  added (doc/layout.rst, section 5).
 - Run W: ``signoff sim signoff/cochlea.toml ac --corner tt --samples 300``
   and the same of the supply bench, as ``make mc`` runs them, on the tree
   of commit 364af90 under ``taskset -c 2-7``, timed by /usr/bin/time.

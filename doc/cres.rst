@@ -47,7 +47,7 @@ of the p-well.
      - 6.3 um between deep n-wells
    * - nwell.5a
      - an n-well ring over the deep n-well's edge, 0.4 um outside and
-       1.03 um inside, tied to VDD with n-taps
+       1.03 um inside, with n-taps
    * - nwell.7
      - 4.5 um from the deep n-well to any other n-well, the pfet pair's
        well on T and the VDD wells of the mirror included
@@ -57,11 +57,13 @@ of the p-well.
      - p-taps on T inside the ring, since the p-well is no longer the
        substrate
 
-The p-well's junction to the deep n-well loads T with about 0.3 fF per
-um2 at 0.9 V reverse bias. On the repaired cell with the copy of two
-units, 0.26 pF added from T to VDD raised the swing at f0 on the cres bench
-from 0.167% to 0.44% at stage 1 and from 0.121% to 0.20% at stage 16
-(run AA), which leaves room for the layout. The
+With the deep n-well on VDD, the p-well's junction to it would load T with
+about 0.3 fF per um2 at 0.9 V reverse bias. On the repaired cell with the
+copy of two units, 0.26 pF added from T to VDD raised the swing at f0 on
+the cres bench from 0.167% to 0.44% at stage 1 and from 0.121% to 0.20% at
+stage 16 (run AA). The drawn cell therefore ties the deep n-well and its
+ring to T, so that junction sits at zero bias and T sees only the deep
+n-well's junction to the substrate (doc/layout.rst, section 5). The
 source and drain junctions of res_n now sit at zero bias to their well, so
 the fluid nodes lose their leakage to the substrate: A_16 sits 0.07 mV
 below IN against 0.59 mV before (run Z, and run V before).

@@ -8,7 +8,9 @@
 #   iso      res_n and bias_n in a p-well on T inside deep n-well
 #   mirror   mirror_d, mirror_n and mirror_p in an n-well on VDD
 # Every net leaves its channel on met2 to a met3 trunk at the cell's west or
-# east side. The mirror's well joins the deep n-well's ring, both on VDD.
+# east side. The deep n-well and its n-well ring sit on T with the p-well,
+# so the p-well's junction carries no signal; T then sees only the deep
+# n-well's junction to the substrate.
 
 namespace eval cres {
     variable ring        0.5
@@ -28,6 +30,7 @@ namespace eval cres {
     variable iso_ring    1.6
     variable iso_out     0.4
     variable iso_gap     0.6
+    variable iso_space   4.2
 
     # Met3 trunks, west and east, in order from the cell edge
     variable trunk_width 0.3
@@ -463,8 +466,8 @@ proc cres::ring_taps {net box side} {
     }
 }
 
-# Deep n-well under the block, its n-well ring over the edge with n-taps on
-# VDD, and a stub from the ring's east side to the VDD trunk
+# Deep n-well under the block, and its n-well ring over the edge with
+# n-taps on T, joined where the T tracks cross the ring's west side
 proc cres::isolation {x1 y1 x2 y2} {
     variable iso_ring
     variable iso_out
@@ -481,10 +484,10 @@ proc cres::isolation {x1 y1 x2 y2} {
     layout::rect nwell $in_x2 $y1 $x2 $y2
 
     set margin [expr {($iso_ring - $ring) / 2.0}]
-    layout::tap_ring n [expr {$x1 + $margin}] [expr {$y1 + $margin}] \
-        [expr {$x2 - $margin}] [expr {$y2 - $margin}] $ring e
-    set stub_x [expr {$x2 - $margin - $ring / 2.0}]
-    cres::tap VDD [expr {($y1 + $y2) / 2.0}] $stub_x
+    set box [list [expr {$x1 + $margin}] [expr {$y1 + $margin}] \
+        [expr {$x2 - $margin}] [expr {$y2 - $margin}]]
+    layout::tap_ring n {*}$box $ring w
+    cres::ring_taps T $box w
 }
 
 # ---------------------------------------------------------------------------
@@ -553,12 +556,12 @@ proc draw_cres {sizes} {
     set width [layout::grid [expr {$widest + 2.0 * ($ring + $zone)}]]
     cres::trunk_places $width
 
-    # Blocks bottom up; the mirror's well joins the deep n-well's ring
+    # Blocks bottom up, an n-well kept from the deep n-well by 4.5 um
     set y [expr {$ring + $block_space}]
     set below {}
     foreach {name roles kind body well} [cres::blocks $sizes] {
         if {$below eq "iso" && $well eq "nwell"} {
-            set y [expr {$y - $block_space}]
+            set y [expr {$y - $block_space + $cres::iso_space}]
         }
         set below $well
         lassign $size($name) block_width block_height
