@@ -420,6 +420,31 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
      - not timed
      - 1998
      - AQ
+   * - cres bench, 31 runs at tt and over the samples, extracted cres and
+       ota (8 cores, user time over the runs)
+     - 2144 (69 a run)
+     - not timed
+     - AU
+   * - the same on the schematics
+     - 301 (9.7 a run)
+     - not timed
+     - AU
+   * - signoff drc, lvs and pex, five cells
+     - not timed
+     - 26, 28 and 33
+     - AS
+   * - signoff spec, cres bench at 3 corners on the extracted cres
+     - not timed
+     - 1496
+     - AS
+   * - tcltest, 471 cases, with tests/cres_layout.test
+     - not timed
+     - 292
+     - AS
+   * - ``.ci/run``, whole, with cres and biasseg drawn
+     - not timed
+     - 1906
+     - AS
 
 signoff runs its checks side by side, so the whole run is shorter than the sum
 of its checks. Run A used 16.6 s of user time and 1.8 s of system time, about
@@ -494,3 +519,16 @@ The noise bench adds 2.8 CPU-minutes. Each run of either bench holds about
 machine eight at once ran out of memory (doc/dr.rst, run AK). The
 tcltest step now holds 450 cases, among them the crossing test (about a
 minute of one core) and the level search's decks.
+
+Run AS used 3190 s of user time and 153 s of system time, about 56
+CPU-minutes, and took 31.8 minutes on two cores. The cres bench now runs on
+the extracted cres and ota, whose 3,400 wiring and well resistors make a run
+about seven times slower than on the schematics (run AU: 69 s against 9.7 s
+of one core). Its 30 samples would have cost about 35 CPU-minutes, so the
+two project rows that ran them moved to signoff/mc.toml, which ``make mc``
+reads, as the plan's budget for the cres bench already asked. The three
+corners cost about 3.5 CPU-minutes, against the plan's 1, and the four
+transients at f0/10 in each run, which no row reads, are the cut to take
+before the next bench is added. The spec check
+took 1496 s against 1647 s in run AQ. tests/cres_layout.test runs the cres
+bench twice more (about 70 s of one core) and tests/biasseg.test about 8 s.

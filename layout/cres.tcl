@@ -93,6 +93,7 @@ proc cres::shares {roles counts rows} {
             set best {}
             for {set low 0} {$low < ($rows + 1) / 2} {incr low} {
                 set high [expr {$rows - 1 - $low}]
+                if {$rest >= 2 && $low == $high && $rows > 1} { continue }
                 if {$rest == 1 && $low != $high && $rows % 2} { continue }
                 set fill [expr {[lindex $totals $low] + [lindex $each $low]}]
                 if {$best eq "" || $fill <= [lindex $best 1]} {
