@@ -107,10 +107,7 @@ proc draw_biasseg {sizes} {
     set width [dict get $resistor w]
     set count [dict get $resistor units]
 
-    cellname create biasseg
-    load biasseg
-    snap internal
-    units microns
+    layout::cell biasseg
 
     # Array placed once to find its size, then again clear of the ring
     set definition [biasseg::generate $resistor]

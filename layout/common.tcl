@@ -17,6 +17,14 @@ namespace eval layout {
 # Paint
 # ---------------------------------------------------------------------------
 
+# New cell NAME, edited in um on the internal grid
+proc layout::cell {name} {
+    cellname create $name
+    load $name
+    snap internal
+    units microns
+}
+
 proc layout::grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }

@@ -538,10 +538,7 @@ proc draw_cres {sizes} {
     set cres::joints {}
     set cres::numbers {}
 
-    cellname create cres
-    load cres
-    snap internal
-    units microns
+    layout::cell cres
 
     # Block sizes, then the cell's width from the widest
     set widest 0.0

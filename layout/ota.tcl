@@ -238,10 +238,7 @@ proc ota::ports {plan} {
 proc draw_ota {sizes} {
     set plan [ota::devices $sizes]
 
-    cellname create ota
-    load ota
-    snap internal
-    units microns
+    layout::cell ota
 
     set plan [ota::outlines $plan]
     set plan [ota::rows $plan]

@@ -205,10 +205,7 @@ proc draw_section {sizes} {
     dict set plan pair    $layout::ports
     dict set plan outline $mimpair::outline
 
-    cellname create section
-    load section
-    snap internal
-    units microns
+    layout::cell section
 
     set plan [section::place $plan]
     set plan [section::columns $plan]
