@@ -116,8 +116,8 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
 - Run AR: the dr bench's 300 samples of ``make mc`` (doc/dr.rst, section 8).
 - Run AS: ``.ci/run`` on a fresh clone of commit efaa255, which drew cres
   and biasseg, as run M.
-- Run AT: ``.ci/run`` on a fresh clone of the commit that tied the deep
-  n-well of cres to T, as run M.
+- Run AT: ``.ci/run`` on a fresh clone of commit b7a505d, which tied the
+  deep n-well of cres to T, as run M.
 - Run AU: ``signoff sim signoff/cochlea.toml cres --corner tt``, on the
   extracted cres and ota, and the same with ``--schematic``, each at tt and
   over the 30 samples on 8 cores, on the tree of commit efaa255, timed by
@@ -445,6 +445,22 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
      - not timed
      - 1906
      - AS
+   * - signoff drc, lvs and pex, five cells
+     - not timed
+     - 18, 19 and 24
+     - AT
+   * - signoff spec, cres bench at 3 corners on the extracted cres
+     - not timed
+     - 1241
+     - AT
+   * - tcltest, 471 cases
+     - not timed
+     - 273
+     - AT
+   * - ``.ci/run``, whole, with the deep n-well of cres on T
+     - not timed
+     - 1636
+     - AT
 
 signoff runs its checks side by side, so the whole run is shorter than the sum
 of its checks. Run A used 16.6 s of user time and 1.8 s of system time, about
@@ -532,3 +548,9 @@ transients at f0/10 in each run, which no row reads, are the cut to take
 before the next bench is added. The spec check
 took 1496 s against 1647 s in run AQ. tests/cres_layout.test runs the cres
 bench twice more (about 70 s of one core) and tests/biasseg.test about 8 s.
+
+Run AT used 2677 s of user time and 137 s of system time, about 47
+CPU-minutes, and took 27.3 minutes on two cores. Run AS shared the machine
+with runs of the cres bench on the other cores and took longer for the same
+work; run AT ran with less beside it, so its figures are the ones to compare
+with later runs.

@@ -265,7 +265,10 @@ is 0.687% at stage 1 on the extraction (section 4), close to the 0.709% of
 the kit's junction model, against 1.10% with the deep n-well on VDD. The
 mirror's well then needs 4.5 um to the deep n-well, which costs 307 um2.
 Placing the pfet pair in the same island on T and shrinking the wells on T
-were not tried.
+were not tried. wranel's swing estimate (doc/cres.rst, section 5) counts no
+capacitance from T to the rails, so it reads 0.133% at stage 1 against
+0.687% on the extraction; tests/cres.test holds it against the schematic
+only.
 
 6 Cascade area
 ==============
