@@ -196,9 +196,8 @@ proc cres::rows {sizes roles} {
 # Kit generator parameters of a unit, its gate contact facing the channel
 proc cres::parameters {device contact} {
     set top [expr {$contact eq "top"}]
-    return [list w [dict get $device w] l [dict get $device l] nf 1 m 1 \
-        guard 0 topc $top botc [expr {!$top}] polycov 50 full_metal 1 \
-        viasrc 100 viadrn 100 viagate 100]
+    return [dict merge [layout::unit_parameters $device] \
+        [list topc $top botc [expr {!$top}]]]
 }
 
 # Outline of a unit about its origin, for each contact side
