@@ -127,6 +127,10 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
 - Run AW: the cres bench at tt through ngspice::bench on copies of the
   extracted cres of commit efaa255 with one kind of parasitic removed or
   added (doc/layout.rst, section 5).
+- Run AX: on the tree of run AT, the outlines of cres and biasseg from
+  their GDS in KLayout, the size of each block of cres from
+  ``cres::block_size`` in Magic, and the capacitance between each pair of
+  nets in build/extracted/cres.spice, summed by a script outside the tree.
 - Run W: ``signoff sim signoff/cochlea.toml ac --corner tt --samples 300``
   and the same of the supply bench, as ``make mc`` runs them, on the tree
   of commit 364af90 under ``taskset -c 2-7``, timed by /usr/bin/time.

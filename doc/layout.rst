@@ -61,10 +61,11 @@ for all five in run AT.
 2.1 Floorplan
 -------------
 
-The cell is 73.0 um wide and 101.3 um tall. It holds four blocks, stacked
-from the bottom, each made of pairs of unit rows (W/L = 4/4, one finger)
+The cell is 73.0 um wide and 101.3 um tall (run AX). It holds four blocks,
+stacked from the bottom, each made of pairs of unit rows (W/L = 4/4, one finger)
 that face a shared wiring channel. The lower row of a pair has its gate
-contacts on top and the upper row below, so both reach the channel.
+contacts on top and the upper row below, so both reach the channel. The
+blocks are listed below, with their sizes from run AX.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +158,7 @@ without the deep n-well; a pfet pair on any net other than T is refused.
 3 Bias-line segment
 ===================
 
-biasseg is 59.3 um by 9.6 um. The kit's generator draws the 8 units of
+biasseg is 59.3 um by 9.6 um (run AX). The kit's generator draws the 8 units of
 res_xhigh_po_0p35 (W = 0.35 um, L = 52.5 um) as one array, which the cell
 turns so that each unit runs along x, and met1 straps join neighbouring
 units into a serpentine. T0 leaves at the west end of the lowest unit and a
@@ -253,14 +254,14 @@ listed below (swing at f0, %).
 The load on T is the area of its wells. Magic gave 129 fF from the n-well
 on T to the substrate and 125 fF from T to VDD, 118 fF of it from the p-well
 over the deep n-well at a fixed 0.12 fF/um2, where the kit's junction model
-gives 370 fF at 0.9 V reverse bias (the drawn deep n-well is 1167 um2 with a
+gives 370 fF at 0.9 V reverse bias (in run AW the drawn deep n-well was 1167 um2 with a
 perimeter of 155 um). At stage 1 the swing rises by about 0.0018 points a
 femtofarad on T. Wiring resistance, the source and drain junctions and the
 wiring capacitance of GN and GP move it by a few hundredths of a point.
 
 The cell as drawn therefore ties the deep n-well to T. The p-well junction
 then carries no signal, and T sees the deep n-well's junction to the
-substrate instead (Magic gives 282 fF from T to VSS in all). Its swing at f0
+substrate instead (282 fF from T to VSS in all in Magic's extraction, run AX). Its swing at f0
 is 0.687% at stage 1 on the extraction (section 4), close to the 0.709% of
 the kit's junction model, against 1.10% with the deep n-well on VDD. The
 mirror's well then needs 4.5 um to the deep n-well, which costs 307 um2.
