@@ -13,12 +13,14 @@ SPICE    := $(CELLS) stage cascade16
 TARGETS  := design/cochlea.tcl
 SIZING   := build/sizing/cochlea.tcl
 FIT_TT   := tests/cases/fit/nfet_01v8_tt.tcl tests/cases/fit/pfet_01v8_tt.tcl
+MODELS   := tests/cases/characterise/tt.tcl tests/cases/parasitics/section.tcl
 WRANEL   := bin/wranel $(wildcard lib/wranel/*.tcl)
 NETLISTS := $(SPICE:%=build/spice/%.spice) build/spice/cascade16_bias.spice build/spice/cres_bias.spice \
             build/spice/section_bias.spice
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all sizing netlists layout extracted test agreement signoff mc fit clean
+.PHONY: all sizing netlists layout extracted test agreement signoff mc fit characterise \
+        parasitics clean
 
 all: sizing netlists layout
 
@@ -28,7 +30,7 @@ all: sizing netlists layout
 
 sizing: $(SIZING)
 
-$(SIZING): $(TARGETS) $(FIT_TT) $(WRANEL)
+$(SIZING): $(TARGETS) $(FIT_TT) $(MODELS) $(WRANEL)
 	bin/wranel size --targets $(TARGETS) --out $@
 
 netlists: $(NETLISTS)
@@ -58,7 +60,7 @@ build/gds/%.gds:
 	test -s $@ || { tail -n 20 build/magic/$*/magic.log; exit 1; }
 
 # Extracted leaves for the tests that simulate them against their schematics
-EXTRACTED := build/extracted/cres.spice build/extracted/biasseg.spice
+EXTRACTED := build/extracted/cres.spice build/extracted/biasseg.spice build/extracted/section.spice
 
 extracted: $(EXTRACTED)
 
@@ -98,6 +100,20 @@ fit: $(FITS:%=fit-%)
 fit-%:
 	bin/wranel fit --device $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) \
 	    --corner $(lastword $(subst _, ,$*))
+
+# ---------------------------------------------------------------------------
+# Characterised models
+# ---------------------------------------------------------------------------
+
+# Rewrite the committed characterisations of the ota and the fluid resistor
+# at every corner and the section's wiring capacitance, which CI regenerates
+# and compares. The characterisation writes the two cells from the unit
+# counts of the targets, which do not depend on it.
+characterise:
+	for corner in tt ss ff; do bin/wranel characterise --corner $$corner || exit 1; done
+
+parasitics: build/extracted/section.spice
+	bin/wranel parasitics
 
 # ---------------------------------------------------------------------------
 # Monte Carlo outside CI

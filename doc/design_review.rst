@@ -540,3 +540,76 @@ capacitor budget ran the cascade16 schematic sized at C1 = 2 pF against
      - 4 pF and 2 pF are the two choices, and 2 pF is taken on its
        measured margin.
      - doc/dr.rst, section 5: 49.09 dB in the worst sample at 2 pF.
+
+1.7 Characterised models in wranel
+----------------------------------
+
+A fresh review was given the plan and a change to its section 5. The change
+replaces the formula models of ``wranel size`` and ``wranel predict`` by
+admittances characterised in ngspice on the ota and the fluid resistor with
+its followers, and counts the section's extracted wiring capacitance. The
+review ran single-thread ngspice at tt on copies of the netlists of the new
+sizing. It found the model within 0.70% of every peak of the cascade16
+schematic, and the section's lumped wiring within 0.12% of the extracted
+section's resonance. Its findings and what now covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 27 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The planted UT-for-UT/kappa patch read +25.77% against the 25% bar,
+       because the characterised gm is within 0.1% of ngspice. A fit with
+       kappa 0.61% higher, which the fit check accepts, would lose it.
+     - moderate
+     - The agreement check holds every row to 5%.
+     - tests/agreement.test at 5.01% on both sides; the check prints the
+       patched margin, -20.8 points.
+   * - C2
+     - A formula bug committed with a regenerated characterisation would
+       cancel, since the file records the formula that the model scales by.
+     - moderate
+     - The recorded formulas are checked against the equations written out
+       in the test.
+     - tests/characterise.test, characterise-formula-tt, -ss and -ff.
+   * - C3
+     - At C1 = 4 pF the agreement check's 12 nA of fluid bias needs a tail
+       of 186 nA, outside the characterised 1 nA to 100 nA.
+     - moderate
+     - The characterisation runs to 316 nA. A current outside it is
+       refused with one line.
+     - tests/ladder.test and tests/predict.test on currents 1% past each
+       end.
+   * - C4
+     - The extracted view counts the section's wiring only. The drawn cres
+       adds 281.5 fF from T to VSS and 21.4 fF from P to N, which moved the
+       peaks a further 0.6% to 2.4% below the map in a lumped run, and no
+       run in CI simulates the view that the sizing aims at.
+     - moderate
+     - Open. The cascade16 schematic with the extracted section lands
+       within 0.56% of the map (doc/sizing.rst, section 1.8). The cres's
+       wiring sits inside the characterised 2-port and needs a
+       characterisation of the extracted cres; the extracted cascade
+       comes with its layout.
+     - tests/landing.test prints the schematic against the map, a listed
+       miss at 5.26%.
+   * - C5
+     - The model's ss and ff are the library's process corners with
+       nominal passives. Sign-off's ss has high resistors and capacitors
+       and its ff low ones, which move tap 1 by -10.6% and +12.4%.
+     - minor
+     - ``--corner`` is the device corner; doc/predict.rst says so.
+     - None; the shift of the map at sign-off's corners is a figure of
+       the ac bench.
+   * - C6
+     - The realised R g runs from 2.345 (stage 1) to 2.426 (stage 16),
+       under 0.8 times the baseline's alpha of 3 for stages 1 to 8.
+     - minor
+     - Open. The unit counts keep their formulas, so the ac rows met at
+       this R g on the schematic stand; the stage table now prints it.
+     - The ac bench at tt, ss and ff and over 30 samples.

@@ -14,8 +14,11 @@ below names the run that made it, from the runs of doc/ci_budget.rst.
 1.1 Models
 ----------
 
-The models are listed below. The fits are those of tests/cases/fit at the
-corner given by ``--corner`` (tt by default).
+Each model is a formula of the fit times its characterised ratio, read from
+tests/cases/characterise at the corner given by ``--corner`` (tt by
+default). The corner is the device corner of the kit's library with nominal
+resistors and capacitors; sign-off's ss and ff also move the MiM
+capacitance, which no model here follows.
 
 .. list-table::
    :header-rows: 1
@@ -25,31 +28,36 @@ corner given by ``--corner`` (tt by default).
      - Model
      - Input
    * - ``predict gm --ib A``
-     - bump-linearised pair, g = 2 Ib kappa/((4 + w) UT) with w the middle
-       branch over the input device, (2/3) Ib kappa/(2 UT) at w = 2
-     - tail current, nfet_01v8 fit
+     - g = 2 Ib kappa/((4 + w) UT), w the middle branch over the input
+       device, times the characterised g/Ib over that formula at Ib
+     - tail current, nfet_01v8 fit, characterisation
    * - ``predict req --ib A``
-     - ohmic nfet and pfet referred to T, Rn = (Sb,n/Sr,n) UT,n/Ib and
-       Rp = (Sb,p/Sr,p) UT,p/Ib in parallel
-     - bias current of each bias device, both fits
+     - Rn = (Sb,n/Sr,n) UT,n/Ib in parallel with Rp = (Sb,p/Sr,p) UT,p/Ib,
+       times the characterised R Ib,n over that formula at the tail that
+       gives Ib
+     - bias current of each bias device, both fits, characterisation
    * - ``predict peaks``
-     - ideal ladder of the sized cascade with g and R of every stage from
-       the two models above
-     - sizing, nfet_01v8 and pfet_01v8 fits
+     - characterised cascade of doc/sizing.rst, section 1.2, at the
+       sizing's reference currents
+     - sizing, fits, characterisation, ``--view`` and the parasitics file
 
-For the peaks, the stage currents follow from the reference currents of the
-sizing. Each end diode carries its reference less (IREF_HI) or plus
-(IREF_LO) the line current, the line current is the tilt
-(UT/kappa) ln(I_1/I_16) over the line's resistance, and the stages between
-take geometric steps. The split is solved by substitution. C1, C2 and C_t
-are the drawn values. The wiring capacitance of the extracted mimpair,
-177 fF on C2 and 180 fF on C1 in ``signoff extract signoff/cochlea.toml
-mimpair`` of commit c42fc29, is not counted, and ``predict peaks`` says so
-in its last line.
+For the peaks, each end diode carries its reference less (IREF_HI) or plus
+(IREF_LO) the line current, the line current is the difference of the end
+diodes' characterised gate voltages over the line's resistance, and the
+taps lie on a straight line between them. The split is solved by
+substitution. ``--view extracted`` (the default, the view that the sizing
+aims at) adds the section's extracted wiring of
+tests/cases/parasitics/section.tcl to C1 and C2 as drawn, and
+``--view schematic`` leaves it out. The last line of ``predict peaks`` names
+the view and the wiring. A current outside the characterised 1 nA to
+316 nA of tail is refused with one line.
 
-At tt the predicted peaks equal the sizing's own within 0.1%
-(tests/predict.test), and gm at 12 nA from the committed fit is the hand
-figure 1.09702e-7 S.
+The ota's conductances are scaled by the gm formula of the fit over the
+formula that the characterisation recorded, which is 1 unless the formula
+or the fit has moved, so the planted fault of section 3.2 moves every model.
+At tt the predicted peaks in the extracted view equal the sizing's own
+within 0.1% (tests/predict.test), and gm at 12 nA is the hand figure
+1.03886e-7 S, 0.947 of the formula's 1.09702e-7 S.
 
 2 Ideal cascade
 ===============
@@ -133,8 +141,11 @@ the comparison.
 
 checks/agreement.tcl (``make agreement``, and every ``make test``) runs
 ngspice on the netlists of build/spice at tt, one thread a run, and holds
-every prediction within 25% of the simulated value. The runs are listed
-below.
+every prediction within 5% of the simulated value. The bar was 25% while the
+models were formulas; the characterised models sit within 1%, and 5% keeps
+the factor 1/kappa of the planted fault 20 points clear (finding C1 of
+doc/design_review.rst). The peaks are predicted in the schematic view. The
+runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -161,13 +172,15 @@ in the order 12 nA, 2 nA, and every point of both runs is judged. A check
 that cannot run (a missing netlist, fit or sizing, no ngspice, an unparsed
 or missing figure) fails with one line and no verdict. The check prints
 every row with its margin to the bar, then ``agreement worst_pct = X`` and
-its verdict.
+``peaks worst_pct = X``, the worst distance of the simulated peaks from
+the sizing's map, and its verdict.
 
 3.1 Results
 -----------
 
-The table gives every prediction of run Q against ngspice. Both orders of
-the currents gave the same values to the printed digits.
+The table gives the predictions of run AY of doc/ci_budget.rst against
+ngspice. Both orders of the currents gave the same values to the printed
+digits, and every peak lay within 0.70% of its prediction.
 
 .. list-table::
    :header-rows: 1
@@ -179,150 +192,61 @@ the currents gave the same values to the printed digits.
      - Error
      - Margin (points)
    * - gm at 2 nA
-     - 18.284 nS
+     - 18.423 nS
      - 18.435 nS
-     - -0.82%
-     - 24.18
+     - -0.06%
+     - 4.94
    * - gm at 12 nA
-     - 109.70 nS
+     - 103.89 nS
      - 103.91 nS
-     - +5.58%
-     - 19.42
+     - -0.02%
+     - 4.98
    * - req at 2 nA
-     - 21.883 MOhm
-     - 19.487 MOhm
-     - +12.30%
-     - 12.70
+     - 18.342 MOhm
+     - 18.360 MOhm
+     - -0.10%
+     - 4.90
    * - req at 12 nA
-     - 3.6472 MOhm
-     - 3.4025 MOhm
-     - +7.19%
-     - 17.81
+     - 3.2175 MOhm
+     - 3.2172 MOhm
+     - +0.01%
+     - 4.99
+   * - req at 0.2442 nA
+     - 143.47 MOhm
+     - 143.62 MOhm
+     - -0.11%
+     - 4.89
    * - peak 1
-     - 7899.8 Hz
-     - 7199.1 Hz
-     - +9.73%
-     - 15.27
-   * - peak 2
-     - 5789.2 Hz
-     - 5294.8 Hz
-     - +9.34%
-     - 15.66
-   * - peak 3
-     - 4550.0 Hz
-     - 4180.7 Hz
-     - +8.83%
-     - 16.17
-   * - peak 4
-     - 3686.6 Hz
-     - 3401.4 Hz
-     - +8.38%
-     - 16.62
-   * - peak 5
-     - 3034.1 Hz
-     - 2813.4 Hz
-     - +7.85%
-     - 17.15
-   * - peak 6
-     - 2522.3 Hz
-     - 2350.5 Hz
-     - +7.31%
-     - 17.69
-   * - peak 7
-     - 2111.3 Hz
-     - 1976.6 Hz
-     - +6.81%
-     - 18.19
-   * - peak 8
-     - 1775.5 Hz
-     - 1668.3 Hz
-     - +6.43%
-     - 18.57
-   * - peak 9
-     - 1498.1 Hz
-     - 1411.6 Hz
-     - +6.12%
-     - 18.88
-   * - peak 10
-     - 1266.9 Hz
-     - 1196.2 Hz
-     - +5.91%
-     - 19.09
-   * - peak 11
-     - 1072.2 Hz
-     - 1013.1 Hz
-     - +5.82%
-     - 19.18
-   * - peak 12
-     - 916.86 Hz
-     - 868.89 Hz
-     - +5.52%
-     - 19.48
-   * - peak 13
-     - 732.26 Hz
-     - 697.80 Hz
-     - +4.94%
-     - 20.06
-   * - peak 14
-     - 686.60 Hz
-     - 656.30 Hz
-     - +4.62%
-     - 20.38
-   * - peak 15
-     - 497.43 Hz
-     - 486.92 Hz
-     - +2.16%
-     - 22.84
+     - 8337.3 Hz
+     - 8313.2 Hz
+     - +0.29%
+     - 4.71
+   * - peak 13, the worst
+     - 789.05 Hz
+     - 783.55 Hz
+     - +0.70%
+     - 4.30
    * - peak 16
-     - 470.12 Hz
-     - 443.12 Hz
-     - +6.09%
-     - 18.91
+     - 491.93 Hz
+     - 491.69 Hz
+     - +0.05%
+     - 4.95
 
-The worst error is req at 2 nA, 12.30%. The cres comes out low for the
-reasons of doc/sizing.rst, section 1.7: its copy of the tail carries more
-than the tail unit at its higher drain voltage, and the ohmic devices
-conduct a little more than UT over the bias current predicts. ngspice puts
-every peak 2% to 9% below its prediction, and the gap grows with the stage
-current, as the gm error does from 2 nA to 12 nA.
-
-With the fluid resistor's nfets moved onto T (doc/cres.rst), the cres
-conducts more, and run AH of doc/ci_budget.rst gives req +19.08% at 2 nA
-and +13.61% at 12 nA, 5.92 points from the bar, and the peaks 0.4% to
-8.5% below their predictions. The gm rows are unchanged.
+The check printed ``peaks worst_pct = 5.26``, because the schematic has no
+section wiring and the sizing counts it (doc/sizing.rst, section 1.8). With
+the formula models (run AH) req read up to +19.08% and the peaks up to 8.5%
+below their predictions.
 
 3.2 Planted fault
 -----------------
 
 The fault ut_for_ut_over_kappa (tests/faults/ut_for_ut_over_kappa.patch)
-writes the gm model with UT in place of UT/kappa, which raises every
-predicted gm by 1/kappa = 1.258. The check prints the margin of that model
-beside the clean one, which the table below repeats from run Q.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Current
-     - Clean model
-     - UT for UT/kappa
-     - Margin with the patch
-   * - 2 nA
-     - -0.82%
-     - +24.82%
-     - 0.18 points
-   * - 12 nA
-     - +5.58%
-     - +32.86%
-     - -7.86 points
-
-At 2 nA the patched model stays inside the bar by 0.18 points, so that point
-alone would miss it. At 12 nA it fails, and so do all 16 peaks (+30.8% at
-tap 1), so the faults check of ``signoff run`` counts it caught: the check
-exits 1 and prints ``FAIL gm at 12 nA``. The fault runs the check on the
-sizing and netlists built before the patch, because the patched
-``wranel size`` refuses the baseline, whose stage 16 tail then falls to
-about 1.25 nA, under the 1.5 nA limit.
+writes the gm formula with UT in place of UT/kappa, which raises the
+formula and with it every characterised gm by 1/kappa = 1.258. The check
+prints the margin of that model beside the clean one. In run AY the patch
+read +25.77% at 2 nA and +25.82% at 12 nA, 20.8 points past the bar, and
+the check exits 1 and prints ``FAIL gm at 2 nA``. The fault runs the check
+on the sizing and netlists built before the patch.
 
 ``bin/wranel predict dr`` prints the input levels at which wranel's model
 of the cascade reads 1% and 0.85% HD3 at tap 8, the second of which is the

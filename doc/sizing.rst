@@ -6,8 +6,10 @@
 ========
 
 Every size of the cascade comes from ``bin/wranel size``, which reads the
-targets in design/cochlea.tcl and the tt fits of tests/cases/fit and writes
-the sizing dictionary build/sizing/cochlea.tcl. ``bin/wranel netlist`` writes
+targets in design/cochlea.tcl, the tt fits of tests/cases/fit, the tt
+characterisation of tests/cases/characterise and the section's wiring
+capacitance in tests/cases/parasitics/section.tcl, and writes the sizing
+dictionary build/sizing/cochlea.tcl. ``bin/wranel netlist`` writes
 one SPICE file a cell from that dictionary, and the Magic generators in
 layout/ draw from it, so a layout and its schematic share their sizes.
 ``make`` runs both. A refused sizing writes nothing.
@@ -48,20 +50,32 @@ Each of the first three can also be given on the command line
 1.2 Resonance map
 -----------------
 
-The section resonances f0 are spaced geometrically from stage 1 to the last
-stage. lib/wranel/cascade.tcl solves the ideal ladder at each frequency, with
-fluid resistors R_k = alpha/g_k, the section impedance
+The formulas of section 1.3 set every unit count and a first map, whose
+section resonances f0 are spaced geometrically from stage 1 to the last
+stage. lib/wranel/cascade.tcl solves that ideal ladder at each frequency,
+with fluid resistors R_k = alpha/g_k, the section impedance
 Z = 1/g2 + 1/(s C2) + g1/(s^2 C1 C2) on every fluid node, and R_t in series
 with C_t at the apex. The admittance is built back from the apex and the
 voltage forward from IN, and the tap is the velocity V(A_k) - V(B_k). A tap's
 peak is its global maximum on a grid of 50 points a decade, refined by golden
-section in log f.
+section in log f. wranel moves the two end resonances until the tap 1 and
+last-tap peaks of this ladder lie within 0.1% of the targets, and its tails
+are the guesses of the characterised search.
 
-wranel moves the two end resonances until the tap 1 and last-tap peaks lie
-within 0.1% of the targets. The search uses the whole-unit alpha and the drawn
-C_t of section 1.3, so the written peaks are those of the cascade as netlisted.
+The characterised cascade (lib/wranel/ladder.tcl) then sets the currents.
+Each section is solved at A, B and E from two characterised ota admittance
+matrices, C1 and C2 as drawn and the section's extracted wiring. Each fluid
+resistor with its two followers is its characterised 2-port, and the apex
+is one more at the stage 16 bias into C_t. Between characterised currents
+every admittance is read at the same f/Ib and its conductance over Ib,
+because the time constants of the weak-inversion cells scale as 1/Ib; read
+at the same f the model missed the schematic by up to 4.6%. The stages'
+tails lie on the straight bias line between the end diodes' characterised
+gate voltages. wranel moves the stage 1 and stage 16 tails until the tap 1
+and last-tap peaks of this model lie within 0.1% of the targets. The map
+between them follows the line and is nearly geometric.
 
-The model was compared once with ideal_ladder.py of the study at the sizing's
+The ideal model was compared once with ideal_ladder.py of the study at the
 f0 of 12989 Hz and 1143.65 Hz, alpha = 3 and the matched C_t. The printout is
 committed in tests/fixtures/ideal_ladder_baseline.txt with its command, and
 tests/size.test holds the model's peaks of taps 1, 8 and 16 within 2% of it.
@@ -92,10 +106,11 @@ doc/ci_budget.rst.
 1.3 Currents, resistors and capacitors
 --------------------------------------
 
-Each stage's transconductance and currents follow from its f0 and the tt fit
-of the nfet_01v8 (kappa = 0.7946, UT = 28.97 mV). The rules for g and R are
-the models of ``bin/wranel predict`` (doc/predict.rst), so the agreement
-check measures the rules that set every current.
+The unit counts follow from the tt fit of the nfet_01v8 (kappa = 0.7946,
+UT = 28.97 mV) and the formulas below, at the first map of section 1.2.
+The stage currents, g and R come from the characterisation (section 1.4).
+A stage's g is g/Ib of the ota at its tail, and R is R Ib,n of the fluid
+resistor over its bias.
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +118,11 @@ check measures the rules that set every current.
 
    * - Quantity
      - Rule
-   * - g1 = g2
+   * - g1 = g2, first map
      - 2 pi f0 sqrt(C1 C2)
-   * - Tail current Ib
+   * - Tail current Ib, first map
      - 3 g UT/kappa, the bump-linearised pair's g = (2/3) Ib kappa/(2 UT)
-   * - R
+   * - R, first map
      - alpha/g, made as Rn = Rp = 2R
    * - Fluid-resistor bias Ib,n = Ib,p
      - Ib m/n, a copy of twice the tail through a pfet mirror of 2n units
@@ -119,7 +134,8 @@ check measures the rules that set every current.
    * - C1, C2
      - the most whole MiM units that the budget holds, C2 = Q^2 C1
    * - C_t
-     - sqrt(C1 C2/alpha), drawn as equal plates of its own size
+     - sqrt(C1 C2/alpha) at the formulas' realised alpha, drawn as equal
+       plates of its own size
    * - R_t
      - one more cres on VB_16, so R_t = R_16
 
@@ -145,7 +161,8 @@ segment holds the least whole number of resistor units that makes the line
 45 MOhm or more. A unit's resistance follows the kit's model: 2000 Ohm a
 square over an effective width of 0.271 um for the drawn 0.35 um, and two
 heads of 112 Ohm, so a unit of 150 drawn squares is 387.0 kOhm, not the
-300 kOhm of its drawn squares. The line voltage is (UT/kappa) ln(Ib_1/Ib_N). Each
+300 kOhm of its drawn squares. The line voltage is the difference of the
+characterised diode voltages at the end tails. Each
 end diode is the least whole number of units, two or more, whose current at
 its tap is at least 20 times the line current. IREF_HI is the top diode's
 current plus the line current and IREF_LO the bottom diode's current less it.
@@ -155,7 +172,95 @@ the least peak step of the ideal ladder from 5.8% to 3.9% (test
 size-apex-whole-units). It is drawn as the least count of equal square plates
 no wider than 30 um, each side on the 10 nm grid.
 
-1.4 Limits
+1.4 Characterisation
+--------------------
+
+``bin/wranel characterise --corner CORNER`` writes the ota and cres
+netlists of the targets' unit counts with the writer of ``wranel netlist``
+and runs ngspice on them, one thread a deck and one deck a driven port, at
+eleven tail currents from 1 nA to 316 nA, four a decade. It writes
+tests/cases/characterise/CORNER.tcl, whose first line names the command.
+``make characterise`` writes tt, ss and ff, and tests/characterise.test
+regenerates all three in CI and holds every entry within 1% of the largest
+of its group. CORNER is the device corner of the kit's library, with
+nominal resistors and capacitors.
+
+Each deck holds VB at the gate voltage of one diode-connected tail unit
+carrying Ib over the tail's units, copied by a controlled source so that VB
+is an AC ground, as a bias-line tap is (1 uF on every tap of the cascade
+moved no peak by more than 0.04%). Every port sits at 0.9 V behind a
+1 kOhm sense resistor, and its current is read from node voltages, because
+ngspice's AC current of a voltage source on these nodes came out up to 40%
+apart between solvers and deck contents. The file holds, for each current,
+the diode's gate voltage vb, the ota's admittance at INP, INN and OUT at
+1 kHz, the fluid resistor with its followers as a 2-port at P and N at ten
+points a decade from 10 Hz to 200 kHz, g/Ib and R Ib,n, and their ratios to
+the formulas, whose values at the corner's fits it records.
+
+The table gives the ratios to the formulas at the baseline's stage 1 and
+stage 16 tails (20.23 nA and 1.831 nA), which tests/characterise.test prints
+(run AY of doc/ci_budget.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - g/Ib, stage 1
+     - g/Ib, stage 16
+     - R Ib,n, stage 1
+     - R Ib,n, stage 16
+   * - tt
+     - 0.926
+     - 1.010
+     - 0.849
+     - 0.805
+   * - ss
+     - 0.921
+     - 1.005
+     - 0.855
+     - 0.811
+   * - ff
+     - 0.930
+     - 1.015
+     - 0.843
+     - 0.799
+
+The section's wiring capacitance comes from its extraction.
+``make parasitics`` extracts the section with ``signoff extract`` and runs
+``bin/wranel parasitics``, which sums the capacitors of
+build/extracted/section.spice by pair of A, B and E and from each to every
+other net, and writes tests/cases/parasitics/section.tcl. The junctions of
+the extracted devices are not counted. tests/parasitics.test regenerates it
+from the extraction of the run and holds it within 1%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Wiring
+     - Capacitance
+     - Beside
+   * - A to B
+     - 93.93 fF
+     - C2
+   * - E to the rest
+     - 116.67 fF
+     - C1
+   * - B to the rest
+     - 82.77 fF
+     -
+   * - A to the rest
+     - 15.80 fF
+     -
+   * - B to E
+     - 11.56 fF
+     -
+   * - A to E
+     - 1.05 fF
+     -
+
+1.5 Limits
 ----------
 
 A sizing that breaks one of the limits below is refused with one line that
@@ -169,7 +274,12 @@ a case just past and one just inside each.
    * - Limit
      - Where checked
    * - Tail current 1.5 nA or more
-     - every stage, the least named
+     - every stage, the least named, with the least capacitor budget that
+       meets it
+   * - Characterisation of the sizing's unit counts, kit and corner
+     - tests/cases/characterise/tt.tcl
+   * - Currents inside the characterised 1 nA to 316 nA
+     - every stage's tail and every prediction
    * - Fluid-resistor bias current 0.2 nA or more
      - every stage, the least named
    * - Bias density 0.25 nA per unit W/L or less
@@ -193,38 +303,41 @@ a case just past and one just inside each.
    * - Kit under PDK_ROOT
      - ``--pdk``, refused for a kit that is not installed
 
-1.5 Baseline
+1.6 Baseline
 ------------
 
 The table below is the committed baseline sizing, tests/cases/sizing/
 baseline.tcl, written by ``bin/wranel size --out tests/cases/sizing/baseline.tcl``.
-CI writes it again and compares it in test size-baseline-file. Ib,n is the
-bias of each of the fluid resistor's two devices.
+CI writes it again and compares it in test size-baseline-file. f0 is the
+section's resonance in the extracted view as the hd3 bench finds it, the
+peak that of the characterised cascade in the same view, R g the realised
+alpha and Ib,n the bias of each of the fluid resistor's two devices.
 
-=====  =======  ========  =======  =======  ========  ========
-Stage  f0, Hz   Peak, Hz  g, nS    Ib, nA   R, MOhm   Ib,n, nA
-=====  =======  ========  =======  =======  ========  ========
-1      12989    7910      163.21   17.853   18.29     2.380
-2      11046    5796      138.80   15.183   21.50     2.024
-3      9394     4556      118.03   12.912   25.29     1.722
-4      7988     3691      100.38   10.980   29.73     1.464
-5      6793     3038      85.36    9.338    34.96     1.245
-6      5777     2525      72.59    7.941    41.11     1.059
-7      4913     2114      61.73    6.753    48.34     0.900
-8      4178     1777      52.50    5.743    56.85     0.766
-9      3553     1500      44.65    4.884    66.85     0.651
-10     3022     1268      37.97    4.153    78.61     0.554
-11     2570     1073      32.29    3.532    92.43     0.471
-12     2185     918       27.46    3.004    108.69    0.400
-13     1858     733       23.35    2.554    127.81    0.341
-14     1580     687       19.86    2.172    150.29    0.290
-15     1344     498       16.89    1.847    176.73    0.246
-16     1143     471       14.36    1.571    207.82    0.209
-=====  =======  ========  =======  =======  ========  ========
+=====  =======  ========  =======  =======  ========  =====  ========
+Stage  f0, Hz   Peak, Hz  g, nS    Ib, nA   R, MOhm   R g    Ib,n, nA
+=====  =======  ========  =======  =======  ========  =====  ========
+1      11956    7898      171.20   20.231   13.70     2.345  2.698
+2      10315    5881      147.64   17.324   15.94     2.353  2.310
+3      8876     4667      127.00   14.802   18.58     2.360  1.974
+4      7638     3803      109.25   12.647   21.67     2.367  1.686
+5      6572     3138      93.97    10.806   25.26     2.374  1.441
+6      5646     2613      80.71    9.222    29.49     2.380  1.230
+7      4844     2183      69.22    7.861    34.48     2.387  1.048
+8      4156     1837      59.36    6.701    40.30     2.393  0.893
+9      3565     1549      50.91    5.712    47.11     2.399  0.762
+10     3051     1310      43.55    4.860    55.18     2.404  0.648
+11     2610     1108      37.25    4.134    64.65     2.408  0.551
+12     2233     948       31.86    3.517    75.73     2.413  0.469
+13     1909     753       27.23    2.990    88.77     2.417  0.399
+14     1630     717       23.23    2.539    104.18    2.420  0.339
+15     1391     526       19.82    2.157    122.26    2.423  0.288
+16     1187     470       16.91    1.831    143.47    2.426  0.244
+=====  =======  ========  =======  =======  ========  =====  ========
 
-Each stage row also holds ``swing``, wranel's estimate of the cres swing at
-the stage's f0, which is 0.133% at every stage of the baseline (doc/cres.rst,
-section 5).
+The realised R g sits near 2.4 against the target alpha of 3, because the
+unit counts keep their formulas while the characterised R is 15% to 20%
+under them (finding C6 of doc/design_review.rst). Each stage row also holds
+``swing``, wranel's estimate of the cres swing at the stage's f0.
 
 The other sizes of the baseline are listed below.
 
@@ -242,10 +355,10 @@ The other sizes of the baseline are listed below.
      - copy of the tail 4 units, pfet mirror 30 to 2 and 4, nfet mirror 8 to 4
    * - cres bodies
      - nfets on T in deep n-well, pfets on T
-   * - alpha of the whole-unit ratios
+   * - alpha of the whole-unit ratios by the formulas
      - 2.9845
    * - Greatest bias density
-     - 0.198 nA per unit W/L (nfet, stage 1)
+     - 0.225 nA per unit W/L (nfet, stage 1)
    * - C1 = C2
      - 2 units, 1.99988 pF
    * - C_t
@@ -253,17 +366,17 @@ The other sizes of the baseline are listed below.
    * - Bias line
      - 15 segments of 8 units, 1200 squares and 3.096 MOhm each, 46.44 MOhm
    * - Line voltage and current
-     - 88.62 mV, 1.908 nA
+     - 93.35 mV, 2.010 nA
    * - End diodes
-     - 5 units (44.63 nA) and 49 units (38.49 nA)
+     - 4 units (40.46 nA) and 44 units (40.29 nA)
    * - IREF_HI, IREF_LO
-     - 46.54 nA, 36.58 nA
-   * - VB_1, VB_16 by the fit
-     - 0.4033 V, 0.3147 V
+     - 42.47 nA, 38.28 nA
+   * - VB_1, VB_16 by the characterisation
+     - 0.4146 V, 0.3213 V
    * - Linear range of the pair by the fit
      - 61.37 mV
 
-1.6 Netlists
+1.7 Netlists
 ------------
 
 ``bin/wranel netlist`` writes the cells below to build/spice. Every device
@@ -308,13 +421,67 @@ need a tail of one unit, under the 32 um2 gate area, or a second ota cell.
 VB_1 is the IREF_HI net and VB_16 the IREF_LO net. C_t, like C1, has its
 bottom plate on VSS.
 
-1.7 Against ngspice
+1.8 Against ngspice
 -------------------
 
+The characterised models are measured by the agreement check
+(doc/predict.rst, section 3) and by tests/landing.test, which runs the hd3
+bench and the ac bench at tt on the netlists of the sizing. The table gives
+the figures of run AY of doc/ci_budget.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - wranel
+     - ngspice
+     - Difference
+   * - Section f0, stage 1 tail, extracted section
+     - 11956.5 Hz
+     - 11939.7 Hz
+     - -0.14%
+   * - Section f0, stage 16 tail, extracted section
+     - 1187.05 Hz
+     - 1188.53 Hz
+     - +0.12%
+   * - Section f0, stage 1 tail, schematic section
+     - 12834.3 Hz
+     - 12795.5 Hz
+     - -0.30%
+   * - Section f0, stage 16 tail, schematic section
+     - 1274.35 Hz
+     - 1274.22 Hz
+     - -0.01%
+   * - Tilt of the bias line
+     - 93.35 mV
+     - 93.32 mV
+     - -0.03%
+
+The sizing aims at the extracted view, in which the section carries its
+wiring. On the cascade16 schematic, which has none of it, the ac bench puts
+every peak 3.3% to 5.3% above the map (8313.3 Hz at tap 1 and 491.7 Hz at
+tap 16 against 7897.7 Hz and 469.8 Hz), so the test's 3% is a listed miss.
+A run outside CI of the same cascade with the extracted section in place of
+the schematic one (tt, unaided operating point, 100 s) put every peak
+within 0.56% of the map, 7882.4 Hz at tap 1 and 470.55 Hz at tap 16, with a
+least step of 4.76%. The drawn cres adds wiring on T that the model does
+not count, which a lumped run of the review put at a further 0.6% to 2.4%
+below the map (finding C4 of doc/design_review.rst).
+
+Before this sizing, with the formulas alone, the same schematic read 7361.7
+Hz at tap 1 and 426.7 Hz at tap 16 against the map's 7909.7 Hz and
+470.6 Hz.
+
+The earlier comparison below is from run O of doc/ci_budget.rst, on the
+C1 = 4 pF baseline sized by the formulas.
+
+
 tests/netlist.test runs the netlists of the committed baseline sizing in
-ngspice at tt and prints the figures below. They are from run O of
-doc/ci_budget.rst, on the C1 = 4 pF baseline with the first floors, and
-were not run again for the 2 pF baseline.
+ngspice at tt. On the characterised sizing it gives the cres with its
+followers 0.2% (stage 1) and 0.3% (stage 16) under the sizing's R. The
+figures below are from run O of doc/ci_budget.rst, on the C1 = 4 pF
+baseline sized by the formulas with the first floors.
 
 .. list-table::
    :header-rows: 1

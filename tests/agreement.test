@@ -75,39 +75,39 @@ proc stand_in {name printout} {
 # Judgement
 # ---------------------------------------------------------------------------
 
-test agreement-bar-high {a prediction just over 25% high fails} -body {
-    verdict [rows 1.2501 1.0]
-} -result {0 {agreement worst_pct = 25.01} {{FAIL row 1: predicted 1.2501 S against ngspice's 1 S, +25.01%, over the 25% bar}}}
+test agreement-bar-high {a prediction just over 5% high fails} -body {
+    verdict [rows 1.0501 1.0]
+} -result {0 {agreement worst_pct = 5.01} {{FAIL row 1: predicted 1.0501 S against ngspice's 1 S, +5.01%, over the 5% bar}}}
 
-test agreement-bar-low {a prediction just over 25% low fails} -body {
-    verdict [rows 0.7499 1.0]
-} -result {0 {agreement worst_pct = 25.01} {{FAIL row 1: predicted 0.7499 S against ngspice's 1 S, -25.01%, over the 25% bar}}}
+test agreement-bar-low {a prediction just over 5% low fails} -body {
+    verdict [rows 0.9499 1.0]
+} -result {0 {agreement worst_pct = 5.01} {{FAIL row 1: predicted 0.9499 S against ngspice's 1 S, -5.01%, over the 5% bar}}}
 
-test agreement-bar-inside {predictions just inside 25% on each side pass} -body {
-    verdict [rows 1.2499 1.0 0.7501 1.0]
-} -result {1 {agreement worst_pct = 24.99} {}}
+test agreement-bar-inside {predictions just inside 5% on each side pass} -body {
+    verdict [rows 1.0499 1.0 0.9501 1.0]
+} -result {1 {agreement worst_pct = 4.99} {}}
 
 # The error is taken against the simulated value, so the two orders differ
-test agreement-sense {predicted and simulated in both orders: +30% fails, -23.08% passes} -body {
-    list [verdict [rows 1.3 1.0]] [verdict [rows 1.0 1.3]]
-} -result {{0 {agreement worst_pct = 30.00} {{FAIL row 1: predicted 1.3 S against ngspice's 1 S, +30.00%, over the 25% bar}}} {1 {agreement worst_pct = 23.08} {}}}
+test agreement-sense {predicted and simulated in both orders: +5.2% fails, -4.94% passes} -body {
+    list [verdict [rows 1.052 1.0]] [verdict [rows 1.0 1.052]]
+} -result {{0 {agreement worst_pct = 5.20} {{FAIL row 1: predicted 1.052 S against ngspice's 1 S, +5.20%, over the 5% bar}}} {1 {agreement worst_pct = 4.94} {}}}
 
 test agreement-failure-first {a failing row first is caught} -body {
-    verdict [rows 1.4 1.0 1.05 1.0]
-} -result {0 {agreement worst_pct = 40.00} {{FAIL row 1: predicted 1.4 S against ngspice's 1 S, +40.00%, over the 25% bar}}}
+    verdict [rows 1.4 1.0 1.03 1.0]
+} -result {0 {agreement worst_pct = 40.00} {{FAIL row 1: predicted 1.4 S against ngspice's 1 S, +40.00%, over the 5% bar}}}
 
 test agreement-failure-last {a failing row last is caught} -body {
-    verdict [rows 1.05 1.0 1.4 1.0]
-} -result {0 {agreement worst_pct = 40.00} {{FAIL row 2: predicted 1.4 S against ngspice's 1 S, +40.00%, over the 25% bar}}}
+    verdict [rows 1.03 1.0 1.4 1.0]
+} -result {0 {agreement worst_pct = 40.00} {{FAIL row 2: predicted 1.4 S against ngspice's 1 S, +40.00%, over the 5% bar}}}
 
 test agreement-worst-either-order {the worst error is found whichever row holds it} -body {
-    list [lindex [verdict [rows 1.05 1.0 0.88 1.0]] 1] [lindex [verdict [rows 0.88 1.0 1.05 1.0]] 1]
+    list [lindex [verdict [rows 1.03 1.0 0.88 1.0]] 1] [lindex [verdict [rows 0.88 1.0 1.03 1.0]] 1]
 } -result {{agreement worst_pct = 12.00} {agreement worst_pct = 12.00}}
 
 test agreement-patched-margin {the margin with UT for UT/kappa is printed beside the clean one} -body {
     set row [dict create name gm unit S predicted 1.0 simulated 1.0 patched 1.25]
     lindex [lindex [agreement::judge [list $row]] 1] 0
-} -match glob -result {gm * +0.00%  margin  25.00 points; with UT for UT/kappa +25.00%, margin 0.00 points}
+} -match glob -result {gm * +0.00%  margin   5.00 points; with UT for UT/kappa +25.00%, margin -20.00 points}
 
 test agreement-garbled-values {a value that is no positive number cannot be judged} -body {
     lmap value {abc 0 -1e-9 NaN {}} {
@@ -205,19 +205,23 @@ test agreement-no-stages-check {a sizing with no stages fails the check with one
     refused no_stages --sizing $stageless
 } -result {1 1 0 {agreement: the sizing has no stages}}
 
-test agreement-patch {the planted patch moves predict gm by exactly 1/kappa} -setup {
+test agreement-patch {the planted patch moves the formula and the characterised gm by exactly 1/kappa} -setup {
     set copy [makeDirectory patched]
     file copy -force [file join $root lib] $copy
     exec patch -d $copy -p1 -s -i [file join $root tests faults ut_for_ut_over_kappa.patch]
     set child [interp create]
 } -body {
-    $child eval [list source [file join $copy lib wranel predict.tcl]]
+    $child eval [list source [file join $copy lib wranel ladder.tcl]]
     set fits [predict::fits $fit_folder tt $sizes]
+    set data [characterise::of [file join $root tests cases characterise] tt $sizes]
     set slipped [$child eval [list predict::gm $sizes $fits 12e-9]]
-    expr {abs($slipped * [dict get $fits nfet kappa] / [predict::gm $sizes $fits 12e-9] - 1) < 1e-12}
+    set curve [$child eval [list ladder::gm $sizes $fits $data 12e-9]]
+    set kappa [dict get $fits nfet kappa]
+    list [expr {abs($slipped * $kappa / [predict::gm $sizes $fits 12e-9] - 1) < 1e-12}] \
+        [expr {abs($curve * $kappa / [ladder::gm $sizes $fits $data 12e-9] - 1) < 1e-12}]
 } -cleanup {
     interp delete $child
-} -result 1
+} -result {1 1}
 
 # ---------------------------------------------------------------------------
 # A check that cannot run

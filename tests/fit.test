@@ -218,6 +218,13 @@ test fit-falling-orders {a warmer fit with the smaller UT fails in either order}
         [expr {$one eq $other}] $one
 } -result {1 1 1 {fit: UT 29.9 mV at 85 C is not above 30 mV at 27 C}}
 
+test fit-rising-equal {an equal UT at the two temperatures, the bound, fails in either order} -body {
+    set cool [dict replace [ut_at 1.12 27] ut 0.0300]
+    set warm [dict replace [ut_at 1.0 85] ut 0.0300]
+    list [catch {fit::check_rising $cool $warm} one] [catch {fit::check_rising $warm $cool} other] \
+        [expr {$one eq $other}] $one
+} -result {1 1 1 {fit: UT 30 mV at 85 C is not above 30 mV at 27 C}}
+
 test fit-rising-same-temp {two fits at one temperature fail} -body {
     fit::check_rising [ut_at 1.1] [ut_at 1.2]
 } -returnCodes error -result {fit: both fits are at 27 C}
@@ -312,7 +319,7 @@ test fit-usage {a missing device is refused with the usage line} -body {
 
 test fit-unknown-command {an unknown command of wranel is refused} -body {
     wranel sizes
-} -result {1 {} {wranel: unknown command 'sizes', expected one of: fit, ideal, netlist, predict, size}}
+} -result {1 {} {wranel: unknown command 'sizes', expected one of: characterise, fit, ideal, netlist, parasitics, predict, size}}
 
 test fit-no-ngspice {ngspice missing from PATH is refused} -setup {
     set saved $env(PATH)

@@ -46,6 +46,11 @@ test hd3-curve-span {a curve narrower than the cosine fails} -body {
     hd3::curve_ratio $volts $amps 0.06
 } -returnCodes error -result {hd3: the curve does not span +-0.06 V}
 
+test hd3-curve-zero {an amplitude of 0, the bound, is refused} -body {
+    lassign [cubic 10] volts amps
+    hd3::curve_ratio $volts $amps 0
+} -returnCodes error -result {hd3: the amplitude 0 V is not positive}
+
 test hd3-curve-order {voltages that do not rise fail} -body {
     hd3::curve_ratio {-0.1 0.1 0.0 0.2} {1 2 3 4} 0.05
 } -returnCodes error -result {hd3: the curve's voltages do not rise at point 2}

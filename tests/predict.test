@@ -6,12 +6,13 @@ package require tcltest 2.5
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root lib wranel predict.tcl]
+source [file join $root lib wranel ladder.tcl]
 set program  [file join $root bin wranel]
 set baseline [file join $root tests cases sizing baseline.tcl]
 set folder   [file join $root tests cases fit]
 set sizes    [sizing::load $baseline]
 set fits     [predict::fits $folder tt $sizes]
+set data     [characterise::of [file join $root tests cases characterise] tt $sizes]
 
 # Exit code, output and error text of bin/wranel predict ARGS
 proc predict_command {args} {
@@ -38,22 +39,30 @@ proc within {value expected tolerance} {
 # Hand calculations
 # ---------------------------------------------------------------------------
 
-# The committed tt fit of nfet_01v8 has kappa = 0.79463, UT = 28.974 mV:
-# g = (2/3) Ib kappa/(2 UT) = (2/3) 12e-9 0.79463/(2 0.028974)
-#   = 9.53556e-9/0.086922 = 1.09702e-7 S
-test predict-gm-hand {predict gm at 12 nA is the hand figure within 0.5%} -body {
+# The committed tt fit of nfet_01v8 has kappa = 0.79463, UT = 28.974 mV, so
+# the formula g = (2/3) Ib kappa/(2 UT) is 1.09702e-7 S at 12 nA. The
+# characterisation puts g/Ib at 8.72433 /V at 10 nA and 8.51238 /V at
+# 17.7828 nA; 12 nA lies ln(1.2)/ln(1.77828) = 0.31673 of the way in log,
+# so g/Ib = 8.65720 /V and g = 1.03886e-7 S, 0.9470 of the formula.
+test predict-gm-hand {predict gm at 12 nA is the hand figure within 0.1%} -body {
     lassign [predict_command gm --ib 12e-9 --sizing $baseline] code text
     set gm [value $text gm]
-    puts [format "predict gm at 12 nA: %.6g S, hand 1.09702e-07 S" $gm]
-    list $code [within $gm 1.09702e-7 0.005]
+    puts [format "predict gm at 12 nA: %.6g S, hand 1.03886e-07 S, formula 1.09702e-07 S" $gm]
+    list $code [within $gm 1.03886e-7 0.001]
 } -result {0 1}
 
-# Rn = (12/4) 0.028974/2e-9 = 43.461 MOhm, Rp = (13/4) 0.026829/2e-9 =
-# 43.597 MOhm, in parallel 21.764 MOhm
-test predict-req-hand {predict req at 2 nA is the hand figure within 0.5%} -body {
+# 2 nA in each bias device is a tail of 2 nA over 4/2 2/30, 15 nA. R Ib,n
+# reads 0.0363317 V at 10 nA and 0.0368307 V at 17.7828 nA; 15 nA lies
+# ln(1.5)/ln(1.77828) = 0.70436 of the way, so R = 0.0366832 V/2 nA =
+# 18.3416 MOhm, 0.843 of the formula's 21.764 MOhm
+test predict-req-hand {predict req at 2 nA is the hand figure within 0.1%} -body {
     lassign [predict_command req --ib 2e-9 --sizing $baseline] code text
-    list $code [within [value $text req] 21.764e6 0.005]
+    list $code [within [value $text req] 18.3416e6 0.001]
 } -result {0 1}
+
+test predict-gm-formula {the formula g = (2/3) Ib kappa/(2 UT) is 1.09702e-7 S at 12 nA} -body {
+    within [predict::gm $sizes $fits 12e-9] 1.09702e-7 0.0005
+} -result 1
 
 # A plain pair, no middle branch, is Ib kappa/(2 UT)
 test predict-gm-plain-pair {the model reduces to the plain pair at a ratio of 0} -body {
@@ -90,7 +99,7 @@ test predict-peaks-sizing {predict peaks at tt are the sizing's peaks within 0.1
 } -result {0 16 {}}
 
 test predict-tails-sizing {stage tails and tilt from the references are the sizing's within 0.1%} -body {
-    set found [predict::tails $sizes [dict get $fits nfet]]
+    set found [ladder::tails $sizes $data]
     set wrong {}
     foreach stage [dict get $sizes stages] amps [dict get $found tails] {
         if {![within $amps [dict get $stage ib] 0.001]} {
@@ -101,17 +110,39 @@ test predict-tails-sizing {stage tails and tilt from the references are the sizi
         [within [dict get $found line] [dict get $sizes bias line_amps] 0.001]
 } -result {{} 1 1}
 
-test predict-peaks-capacitors {predict peaks says that the extracted wiring capacitance is not counted} -body {
+test predict-peaks-capacitors {predict peaks names the view and the wiring that it counts} -body {
     lassign [predict_command peaks --sizing $baseline] code text
-    list $code [regexp -line {^# C1 1\.99988e-12 F and C2 1\.99988e-12 F as drawn; .*not counted$} $text]
+    lassign [predict_command peaks --view schematic --sizing $baseline] other schematic
+    list $code [regexp -line {^# extracted view: C1 1\.99988e-12 F and C2 1\.99988e-12 F as drawn, wiring of the section A-B 9\.393e-14 F, B 8\.277e-14 F, E 1\.167e-13 F$} $text] \
+        $other [regexp -line {^# schematic view: .* A-B 0 F, B 0 F, E 0 F$} $schematic] \
+        [expr {[value $schematic "peak 1"] > 1.03 * [value $text "peak 1"]}]
+} -result {0 1 0 1 1}
+
+test predict-corner {predict gm at ss reads the ss fit and the ss characterisation} -body {
+    set fit [predict::fit $folder nfet_01v8 ss [dict get $sizes unit mos]]
+    set ss [characterise::of [file join $root tests cases characterise] ss $sizes]
+    lassign [predict_command gm --ib 12e-9 --corner ss --sizing $baseline] code text
+    set formula [expr {12e-9 * [dict get $fit kappa] / (3 * [dict get $fit ut])}]
+    set ratio [expr {[ladder::value $ss g_per_amp 12e-9] / [dict get $ss fit per_amp]}]
+    list $code [within [value $text gm] [expr {$formula * $ratio}] 1e-5]
 } -result {0 1}
 
-test predict-corner {predict gm at ss reads the ss fit} -body {
-    set fit [predict::fit $folder nfet_01v8 ss [dict get $sizes unit mos]]
-    lassign [predict_command gm --ib 12e-9 --corner ss --sizing $baseline] code text
-    list $code [within [value $text gm] \
-        [expr {12e-9 * [dict get $fit kappa] / (3 * [dict get $fit ut])}] 1e-5]
-} -result {0 1}
+test predict-outside {a current outside the characterised range is refused with one line} -body {
+    list [predict_command gm --ib 0.9e-9 --sizing $baseline] \
+        [predict_command req --ib 50e-9 --sizing $baseline]
+} -result {{1 {wranel: ladder: tail current 0.9e-9 A is outside the characterised 1 nA to 316.2 nA}} {1 {wranel: ladder: fluid-resistor bias 50e-9 A needs a tail of 3.75e-07 A, outside the characterised 1 nA to 316.2 nA}}}
+
+test predict-view {a view other than schematic or extracted is refused} -body {
+    predict_command peaks --view layout --sizing $baseline
+} -result {1 {wranel: ladder: no view 'layout', only schematic or extracted}}
+
+test predict-missing-characterisation {a missing characterisation is refused with one line} -body {
+    predict_command gm --ib 2e-9 --sizing $baseline --characterisation [file join $root tests cases fit]
+} -match glob -result {1 {wranel: characterise: no characterisation */fit/tt.tcl; run make characterise}}
+
+test predict-missing-parasitics {a missing parasitics file is refused with one line} -body {
+    predict_command peaks --sizing $baseline --parasitics [file join $root tests cases absent.tcl]
+} -match glob -result {1 {wranel: parasitics: *absent.tcl*}}
 
 # ---------------------------------------------------------------------------
 # Refusals

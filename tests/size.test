@@ -13,6 +13,7 @@ set size_cases  [file join $root tests cases size]
 set size_runs   [makeDirectory size]
 set base_targets [size::targets [file join $root design cochlea.tcl]]
 set base_sizes   [size::run $base_targets $fit_folder]
+set base_draft   [size::draft $base_targets $fit_folder]
 
 # Exit code, output and error lines of bin/wranel size ARGS
 proc size_command {args} {
@@ -118,8 +119,10 @@ test size-peaks-on-target {tap 1 and tap 16 peaks within 1% of 7.9 kHz and 470 H
         [within [stage_value $base_sizes 16 peak] 470 0.01]
 } -result {1 1}
 
-test size-f0-geometric {f0 falls by one ratio from stage to stage} -body {
-    set stages [dict get $base_sizes stages]
+# The formulas' guesses are geometric in f0; the characterised stages take
+# the tails that the straight bias line gives
+test size-f0-geometric {the guesses' f0 falls by one ratio from stage to stage} -body {
+    set stages [dict get $base_draft guesses]
     set ratio [expr {[dict get [lindex $stages 1] f0] / [dict get [lindex $stages 0] f0]}]
     set worst 0.0
     for {set k 1} {$k < 16} {incr k} {
@@ -129,10 +132,22 @@ test size-f0-geometric {f0 falls by one ratio from stage to stage} -body {
     expr {$worst < 1e-4}
 } -result 1
 
+test size-tails-on-line {the diode voltage of every stage's tail steps evenly along the line} -body {
+    set data [characterise::load [file join $root tests cases characterise tt.tcl]]
+    set volts [lmap stage [dict get $base_sizes stages] {ladder::value $data vb [dict get $stage ib]}]
+    set step [expr {([lindex $volts end] - [lindex $volts 0]) / 15}]
+    set worst 0.0
+    for {set k 1} {$k < 16} {incr k} {
+        set worst [expr {max($worst, abs(([lindex $volts $k] - [lindex $volts $k-1]) / $step - 1))}]
+    }
+    expr {$worst < 1e-3}
+} -result 1
+
 # ---------------------------------------------------------------------------
 # Hand calculation of stage 1 and stage 16
 # ---------------------------------------------------------------------------
-# Fit at tt: kappa 0.79463, UT 28.974 mV (nfet), UT 26.829 mV (pfet), so
+# The formulas set the unit counts and the guesses of the characterised
+# search, which are checked here. Fit at tt: kappa 0.79463, UT 28.974 mV (nfet), UT 26.829 mV (pfet), so
 # UT/kappa = 36.462 mV.
 # C1 = 2 units x 2 fF/um2 x (22.21 + 0.15 um)^2 = 1.99988 pF.
 # Fluid-resistor bias: the sink copies the tail, and the pfet mirror's
@@ -164,17 +179,28 @@ test size-f0-geometric {f0 falls by one ratio from stage to stage} -body {
 # line is 46.443 MOhm. Across it (UT/kappa) ln(17.853/1.5709) =
 # 0.036462 x 2.4305 = 88.622 mV, so the line carries 1.9082 nA.
 
-test size-hand-stage1 {stage 1 Ib and R against the hand calculation within 1%} -body {
-    list [within [stage_value $base_sizes 1 ib] 17.853e-9 0.01] \
-        [within [stage_value $base_sizes 1 r] 18.286e6 0.01] \
-        [within [stage_value $base_sizes 1 fluid] 2.3804e-9 0.01]
+test size-hand-stage1 {stage 1 guess of Ib and R against the hand calculation within 1%} -body {
+    set stage [lindex [dict get $base_draft guesses] 0]
+    list [within [dict get $stage ib] 17.853e-9 0.01] [within [dict get $stage r] 18.286e6 0.01] \
+        [within [expr {[dict get $stage ib] * [dict get $base_draft share]}] 2.3804e-9 0.01]
 } -result {1 1 1}
 
-test size-hand-stage16 {stage 16 Ib and R against the hand calculation within 1%} -body {
-    list [within [stage_value $base_sizes 16 ib] 1.5709e-9 0.01] \
-        [within [stage_value $base_sizes 16 r] 207.82e6 0.01] \
-        [within [stage_value $base_sizes 16 fluid] 0.20946e-9 0.01]
+test size-hand-stage16 {stage 16 guess of Ib and R against the hand calculation within 1%} -body {
+    set stage [lindex [dict get $base_draft guesses] end]
+    list [within [dict get $stage ib] 1.5709e-9 0.01] [within [dict get $stage r] 207.82e6 0.01] \
+        [within [expr {[dict get $stage ib] * [dict get $base_draft share]}] 0.20946e-9 0.01]
 } -result {1 1 1}
+
+# The stage's g and R are the curves at its tail: g = g/Ib Ib, and R =
+# R Ib,n/(Ib 2/15)
+test size-stage-curves {stage 1 and 16 take g and R from the characterisation} -body {
+    set data [characterise::load [file join $root tests cases characterise tt.tcl]]
+    lmap k {1 16} {
+        set amps [stage_value $base_sizes $k ib]
+        list [within [stage_value $base_sizes $k g] [expr {$amps * [ladder::value $data g_per_amp $amps]}] 1e-5] \
+            [within [stage_value $base_sizes $k r] [expr {[ladder::value $data r_ib $amps] / ($amps * 2 / 15)}] 1e-5]
+    }
+} -result {{1 1} {1 1}}
 
 # The mirror diode's least count is floor(2 x 1.5709 nA/0.2 nA) = 15 units,
 # held twice over with the copy of twice the tail (4 units)
@@ -185,22 +211,32 @@ test size-hand-ratio {whole-unit Sb/Sr against the hand calculation within 1%} -
         [dict get $cres mirror_d units] [dict get $cres sink units]
 } -result {1 1 30 4}
 
-test size-hand-line {bias-line resistance and current against the hand calculation within 1%} -body {
+# The line's tilt is the difference of the characterised diode voltages
+# at the end tails, 0.0933 V against the 88.6 mV that the fit's UT/kappa
+# ln(I1/I16) gives, and its current the tilt over 46.443 MOhm
+test size-hand-line {bias-line resistance, tilt and current against the characterisation within 1%} -body {
     set bias [dict get $base_sizes bias]
+    set data [characterise::load [file join $root tests cases characterise tt.tcl]]
+    set first [dict get [lindex [dict get $base_sizes stages] 0] ib]
+    set last [dict get [lindex [dict get $base_sizes stages] end] ib]
+    set tilt [expr {[ladder::value $data vb $first] - [ladder::value $data vb $last]}]
+    puts [format "size: line tilt %.2f mV, by the fit %.2f mV" [expr {1e3 * $tilt}] \
+        [expr {1e3 * 0.028974 / 0.79463 * log($first / $last)}]]
     list [within [size::resistor_ohms 0.35 52.5] 387.02e3 0.001] \
         [within [dict get $bias line_ohms] 46.443e6 0.01] \
-        [within [dict get $bias line_volts] 88.622e-3 0.01] \
-        [within [dict get $bias line_amps] 1.9082e-9 0.01] \
+        [within [dict get $bias line_volts] $tilt 0.01] \
+        [within [dict get $bias line_amps] [expr {$tilt / 46.443e6}] 0.01] \
         [dict get $base_sizes biasseg squares] \
         [dict get $base_sizes biasseg resistor units]
 } -result {1 1 1 1 1200 8}
 
 test size-hand-references {IREF_HI gains and IREF_LO loses the line current} -body {
     set bias [dict get $base_sizes bias]
-    list [within [dict get $bias iref_hi] [expr {[dict get $bias diode_hi_amps] + 1.9082e-9}] 0.001] \
-        [within [dict get $bias iref_lo] [expr {[dict get $bias diode_lo_amps] - 1.9082e-9}] 0.001] \
-        [expr {[dict get $bias line_amps] <= 0.05 * [dict get $bias diode_hi_amps]}] \
-        [expr {[dict get $bias line_amps] <= 0.05 * [dict get $bias diode_lo_amps]}]
+    set line [dict get $bias line_amps]
+    list [within [dict get $bias iref_hi] [expr {[dict get $bias diode_hi_amps] + $line}] 0.001] \
+        [within [dict get $bias iref_lo] [expr {[dict get $bias diode_lo_amps] - $line}] 0.001] \
+        [expr {$line <= 0.05 * [dict get $bias diode_hi_amps]}] \
+        [expr {$line <= 0.05 * [dict get $bias diode_lo_amps]}]
 } -result {1 1 1 1}
 
 # ---------------------------------------------------------------------------
@@ -246,16 +282,47 @@ test size-apex-whole-units {C_t of one whole unit would cut the least peak step}
 # Limits
 # ---------------------------------------------------------------------------
 
-# A last peak of 452 Hz puts the tail of stage 16 at 1.4994 nA and one of
-# 453 Hz at 1.5034 nA.
-test size-tail-past {a last peak that puts the tail just under 1.5 nA is refused} -body {
-    size_refused --peaks 7900,452
-} -match glob -result {1 1 0 0 {wranel: size: tail current 1.499 nA at stage 16 is under 1.5 nA}}
+# Characterisation at tt of the unit counts that the map 7900 Hz to LAST Hz
+# takes, in a folder of its own
+proc characterised {last} {
+    set folder [file join $::size_runs map_$last]
+    file mkdir $folder
+    exec [info nameofexecutable] $::program characterise --corner tt --peaks 7900,$last \
+        --out [file join $folder tt.tcl] --run [file join $folder run]
+    return $folder
+}
+
+# A last peak of 400 Hz puts the tail of stage 16 at 1.499 nA and one of
+# 401 Hz, whose unit counts differ, at 1.501 nA. Three whole MiM units a
+# capacitor, 97.73 pF, are the least budget over the floor.
+test size-tail-past {a last peak that puts the tail just under 1.5 nA is refused with the least budget} -body {
+    size_refused --peaks 7900,400 --characterisation [characterised 400]
+} -result {1 1 0 0 {wranel: size: tail current 1.499 nA at stage 16 is under 1.5 nA; a capacitor budget of 97.73 pF or more meets it}}
 
 test size-tail-inside {a last peak that puts the tail just over 1.5 nA passes} -body {
-    lassign [size_command --peaks 7900,453 --out [file join $size_runs tail.tcl]] code output
+    lassign [size_command --peaks 7900,401 --characterisation [characterised 401] \
+        --out [file join $size_runs tail.tcl]] code output
     list $code [regexp {stage 16 f0_hz \S+ peak_hz \S+ g_ns \S+ ib_na 1.50\d} $output]
 } -result {0 1}
+
+# The map 6000 Hz to 300 Hz puts the formulas' tail of stage 16 under the
+# least characterised current, and four units a capacitor, 130.3 pF, scale
+# it over the floor
+test size-tail-budget {a map far under the floor names the budget that meets it} -body {
+    size_refused --peaks 6000,300
+} -result {1 1 0 0 {wranel: size: tail current 0.9706 nA at stage 16 is under 1.5 nA by the formulas; a capacitor budget of 130.3 pF or more meets it}}
+
+test size-missing-characterisation {a missing characterisation is refused with one line} -body {
+    size_refused --characterisation [file join $size_runs none]
+} -match glob -result {1 1 0 0 {wranel: size: characterise: no characterisation *none/tt.tcl; run make characterise}}
+
+test size-garbled-parasitics {a garbled parasitics file is refused with one line} -body {
+    set path [file join $size_runs garbled_parasitics.tcl]
+    set channel [open $path w]
+    puts $channel "set parasitics \{cell section"
+    close $channel
+    size_refused --parasitics $path
+} -match glob -result {1 1 0 0 {wranel: size: parasitics: *garbled_parasitics.tcl*}}
 
 test size-tail-least-first {the least tail is found first in the list} -body {
     stage_check ib {1.495e-9 1.6e-9}

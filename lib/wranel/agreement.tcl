@@ -4,10 +4,13 @@
 
 source [file join [file dirname [info script]] predict.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] ladder.tcl]
 
 namespace eval agreement {
-    # Largest error of a prediction, as a fraction of the simulated value
-    variable bar 0.25
+    # Largest error of a prediction, as a fraction of the simulated value.
+    # The characterised models sit within 1% of ngspice, so the bar stands
+    # well under the factor 1/kappa of UT for UT/kappa.
+    variable bar 0.05
 
     # Bias currents of gm and req, run in this order and in the other
     variable currents {2e-9 12e-9}
@@ -149,7 +152,7 @@ proc agreement::nano {amps} {
 }
 
 # gm and req rows at CURRENTS, run in that order and in the other
-proc agreement::bias_rows {sizes fits corner netlists run} {
+proc agreement::bias_rows {sizes fits data corner netlists run} {
     variable currents
 
     # The model with UT in place of UT/kappa, printed beside the clean one
@@ -166,10 +169,10 @@ proc agreement::bias_rows {sizes fits corner netlists run} {
         }
         foreach amps $order gm $found(gm) req $found(req) {
             lappend rows [dict create name "gm at [nano $amps], $note" unit S \
-                predicted [predict::gm $sizes $fits $amps] simulated $gm \
-                patched [predict::gm $sizes $slip $amps]]
+                predicted [ladder::gm $sizes $fits $data $amps] simulated $gm \
+                patched [ladder::gm $sizes $slip $data $amps]]
             lappend rows [dict create name "req at [nano $amps], $note" unit Ohm \
-                predicted [predict::req $sizes $fits $amps] simulated $req]
+                predicted [ladder::req $sizes $fits $data $amps] simulated $req]
         }
     }
     return $rows
@@ -197,7 +200,7 @@ proc agreement::least_fluid {sizes} {
 
 # req rows at the fluid-resistor bias LEAST and the partner current, run in
 # that order and in the other
-proc agreement::fluid_rows {sizes fits corner netlists run least} {
+proc agreement::fluid_rows {sizes fits data corner netlists run least} {
     variable fluid_partner
     set pair [list $least $fluid_partner]
     set rows {}
@@ -207,24 +210,43 @@ proc agreement::fluid_rows {sizes fits corner netlists run least} {
         set index 0
         foreach amps $order {
             lappend rows [dict create name "req at [nano $amps], $note" unit Ohm \
-                predicted [predict::req $sizes $fits $amps] \
+                predicted [ladder::req $sizes $fits $data $amps] \
                 simulated [figure $figures req_[incr index] req]]
         }
     }
     return $rows
 }
 
-# Rows of the tap peaks of the cascade
-proc agreement::peak_rows {sizes fits corner netlists run root} {
+# Rows of the tap peaks of the schematic cascade, predicted without the
+# section's extracted wiring
+proc agreement::peak_rows {sizes fits data corner netlists run root} {
     set figures [simulate $run peaks [peaks_deck $sizes $corner $netlists $root]]
+    set wiring [ladder::wiring schematic {}]
     set rows {}
     set k 0
-    foreach predicted [predict::peaks $sizes $fits] {
+    foreach predicted [ladder::peaks $sizes $fits $data $wiring] stage [dict get $sizes stages] {
         incr k
         lappend rows [dict create name "peak $k" unit Hz predicted $predicted \
-            simulated [figure $figures peak_$k peaks]]
+            simulated [figure $figures peak_$k peaks] target [dict get $stage peak]]
     }
     return $rows
+}
+
+# Worst distance in percent of the simulated peaks from the sizing's map,
+# the peaks that its characterised model puts on the targets
+proc agreement::map_pct {rows} {
+    set worst -1.0
+    foreach row $rows {
+        if {![dict exists $row target]} {
+            continue
+        }
+        set off [error_pct [dict get $row name] [dict get $row simulated] [dict get $row target]]
+        set worst [expr {max($worst, abs($off))}]
+    }
+    if {$worst < 0} {
+        error "agreement: no peak to hold against the map"
+    }
+    return $worst
 }
 
 # ---------------------------------------------------------------------------
@@ -273,7 +295,11 @@ proc agreement::judge {rows} {
                 %+.2f%%, over the %g%% bar" $name $predicted $unit $simulated $unit $off $limit]
         }
     }
-    lappend lines [format "agreement worst_pct = %.2f" $worst] {*}$failures
+    lappend lines [format "agreement worst_pct = %.2f" $worst]
+    if {1 in [lmap row $rows {dict exists $row target}]} {
+        lappend lines [format "peaks worst_pct = %.2f" [map_pct $rows]]
+    }
+    lappend lines {*}$failures
     if {[llength $failures] == 0} {
         lappend lines "agreement PASS: [llength $rows] predictions within $limit%"
     } else {
@@ -284,13 +310,14 @@ proc agreement::judge {rows} {
 }
 
 # Every row of the sizing's netlists at CORNER, judged
-proc agreement::run {sizing netlists fit_folder corner run root} {
+proc agreement::run {sizing netlists fit_folder characterisation corner run root} {
     set sizes [sizing::load $sizing]
     set fits [predict::fits $fit_folder $corner $sizes]
+    set data [characterise::of $characterisation $corner $sizes]
     set least [least_fluid $sizes]
     file mkdir $run
-    set rows [concat [bias_rows $sizes $fits $corner $netlists $run] \
-        [fluid_rows $sizes $fits $corner $netlists $run $least] \
-        [peak_rows $sizes $fits $corner $netlists $run $root]]
+    set rows [concat [bias_rows $sizes $fits $data $corner $netlists $run] \
+        [fluid_rows $sizes $fits $data $corner $netlists $run $least] \
+        [peak_rows $sizes $fits $data $corner $netlists $run $root]]
     return [judge $rows]
 }

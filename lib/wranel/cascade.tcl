@@ -42,9 +42,19 @@ proc cascade::ladder {first last stages q alpha c1 {ct ""}} {
 
 # Velocity V(A_k) - V(B_k) of every tap for 1 V at IN, as {re im} pairs.
 # The admittance is built back from the apex, then the voltage forward
-# from IN.
+# from IN. A characterised cascade or section (ladder.tcl) is solved by its
+# own model.
 proc cascade::velocity {model frequency} {
     variable pi
+    if {[dict exists $model kind]} {
+        switch -- [dict get $model kind] {
+            ladder  { return [ladder::velocity $model $frequency] }
+            section {
+                dict with model {}
+                return [list [lindex [ladder::section $ota $c1 $c2 $parasitics $frequency] 1]]
+            }
+        }
+    }
     set w  [expr {2.0 * $pi * $frequency}]
     set c1 [dict get $model c1]
     set c2 [dict get $model c2]
@@ -185,7 +195,7 @@ proc cascade::band {peaks} {
 # Every tap's peak, in Hz
 proc cascade::all_peaks {model low high} {
     set indices {}
-    for {set k 0} {$k < [llength [dict get $model sections]]} {incr k} {
+    for {set k 0} {$k < [llength [velocity $model $low]]} {incr k} {
         lappend indices $k
     }
     return [peaks $model $indices $low $high]

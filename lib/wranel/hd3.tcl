@@ -33,7 +33,10 @@ proc hd3::curve_ratio {volts amps amplitude} {
             error "hd3: the curve's voltages do not rise at point $k"
         }
     }
-    if {$amplitude <= 0 || [lindex $volts 0] > -$amplitude || [lindex $volts end] < $amplitude} {
+    if {$amplitude <= 0} {
+        error "hd3: the amplitude $amplitude V is not positive"
+    }
+    if {[lindex $volts 0] > -$amplitude || [lindex $volts end] < $amplitude} {
         error "hd3: the curve does not span +-$amplitude V"
     }
 

@@ -119,7 +119,9 @@ proc predict::fits {folder corner sizes} {
 # Tail current of every stage and the line's tilt, from the reference
 # currents. Each end diode carries its reference less or plus the line
 # current, which follows the tilt, so the split is found by substitution.
-proc predict::tails {sizes nfet} {
+# LINE, a command prefix given the end tails and the stage count, returns
+# the tails and the tilt.
+proc predict::line_split {sizes line} {
     variable line_runs
     variable line_tolerance
     set stages [sizing::units $sizes {targets stages}]
@@ -127,27 +129,36 @@ proc predict::tails {sizes nfet} {
     set high [sizing::units $sizes {bias diode_hi units}]
     set low  [sizing::units $sizes {bias diode_lo units}]
     set ohms [sizing::number $sizes {bias line_ohms}]
-    set slope [expr {[dict get $nfet ut] / [dict get $nfet kappa]}]
-
-    set line 0.0
+    set amps 0.0
     for {set run 0} {$run < $line_runs} {incr run} {
-        set first [expr {([sizing::number $sizes {bias iref_hi}] - $line) / $high}]
-        set last  [expr {([sizing::number $sizes {bias iref_lo}] + $line) / $low}]
+        set first [expr {$tail * ([sizing::number $sizes {bias iref_hi}] - $amps) / $high}]
+        set last  [expr {$tail * ([sizing::number $sizes {bias iref_lo}] + $amps) / $low}]
         if {$first <= $last} {
             error "predict: the IREF_HI diode carries no more per unit than the IREF_LO diode"
         }
-        set tilt [expr {$slope * log($first / $last)}]
-        set next [expr {$tilt / $ohms}]
-        if {abs($next - $line) <= $line_tolerance * $next} {
-            set amps {}
-            for {set k 0} {$k < $stages} {incr k} {
-                lappend amps [expr {$tail * $first * pow($last / $first, double($k) / ($stages - 1))}]
-            }
-            return [dict create tails $amps tilt $tilt line $next]
+        set found [{*}$line $first $last $stages]
+        set next [expr {[dict get $found tilt] / $ohms}]
+        if {abs($next - $amps) <= $line_tolerance * $next} {
+            return [dict replace $found line $next]
         }
-        set line $next
+        set amps $next
     }
     error "predict: the line current did not settle in $line_runs runs"
+}
+
+# Geometric tails between the end tails, and the tilt of a diode law of
+# SLOPE volts a neper
+proc predict::geometric {slope first last stages} {
+    set amps {}
+    for {set k 0} {$k < $stages} {incr k} {
+        lappend amps [expr {$first * pow($last / $first, double($k) / ($stages - 1))}]
+    }
+    return [dict create tails $amps tilt [expr {$slope * log($first / $last)}]]
+}
+
+# Tails by the fit's UT/kappa
+proc predict::tails {sizes nfet} {
+    return [line_split $sizes [list predict::geometric [expr {[dict get $nfet ut] / [dict get $nfet kappa]}]]]
 }
 
 # Ideal ladder of the sized cascade: every stage's g and R from its tail
@@ -177,25 +188,28 @@ proc predict::peaks {sizes fits} {
 # Report
 # ---------------------------------------------------------------------------
 
-# Lines of `wranel predict QUANTITY`, one name = value each. AMPS is the
-# tail current for gm and the bias of each fluid-resistor device for req.
-proc predict::report {quantity sizes fits amps} {
+# Lines of `wranel predict QUANTITY`, one name = value each, by the
+# characterisation DATA. AMPS is the tail current for gm and the bias of
+# each fluid-resistor device for req; VIEW and WIRING set the section's
+# capacitance for peaks.
+proc predict::report {quantity sizes fits amps data view wiring} {
     switch -- $quantity {
         gm {
-            return [list [format "gm = %.6g" [gm $sizes $fits $amps]]]
+            return [list [format "gm = %.6g" [ladder::gm $sizes $fits $data $amps]]]
         }
         req {
-            return [list [format "req = %.6g" [req $sizes $fits $amps]]]
+            return [list [format "req = %.6g" [ladder::req $sizes $fits $data $amps]]]
         }
         peaks {
             set lines {}
             set k 0
-            foreach peak [peaks $sizes $fits] {
+            foreach peak [ladder::peaks $sizes $fits $data $wiring] {
                 lappend lines [format "peak %d = %.6g" [incr k] $peak]
             }
-            lappend lines [format "# C1 %.6g F and C2 %.6g F as drawn; the wiring capacitance\
-                of the extracted mimpair is not counted" \
-                [sizing::number $sizes {mimpair c1 farads}] [sizing::number $sizes {mimpair c2 farads}]]
+            lappend lines [format "# %s view: C1 %.6g F and C2 %.6g F as drawn, wiring of the\
+                section A-B %.4g F, B %.4g F, E %.4g F" $view \
+                [sizing::number $sizes {mimpair c1 farads}] [sizing::number $sizes {mimpair c2 farads}] \
+                [dict get $wiring ab] [dict get $wiring b] [dict get $wiring e]]
             return $lines
         }
     }

@@ -4,6 +4,8 @@
 
 source [file join [file dirname [info script]] predict.tcl]
 source [file join [file dirname [info script]] volterra.tcl]
+source [file join [file dirname [info script]] ladder.tcl]
+source [file join [file dirname [info script]] parasitics.tcl]
 
 namespace eval size {
     # Limits of the bias network
@@ -314,10 +316,13 @@ proc size::extreme {stages key sense} {
 
 # Limits of the bias currents on every stage, one line naming the first
 # broken
-proc size::check_stages {stages} {
+proc size::check_stages {stages {targets ""}} {
     variable tail_least
     variable fluid_least
     variable density_most
+    if {$targets ne ""} {
+        check_tail $stages $targets
+    }
     lassign [extreme $stages ib least] stage value
     if {$value < $tail_least} {
         error [format "size: tail current %.4g nA at stage %d is under %.4g nA" \
@@ -337,6 +342,54 @@ proc size::check_stages {stages} {
         }
     }
     return $stages
+}
+
+# The least tail at or over its floor, else one line that also names the
+# least capacitor budget that meets it. At a fixed map every tail grows in
+# step with C1, so the budget is the one of the whole units that scale the
+# least tail past the floor.
+proc size::check_tail {stages targets {basis ""}} {
+    variable tail_least
+    lassign [extreme $stages ib least] stage value
+    if {$value >= $tail_least} {
+        return
+    }
+    set unit [dict get $targets unit mim]
+    set unit_farads [sizing::mim_farads [dict create w [dict get $unit w] l [dict get $unit l] units 1]]
+    dict with targets {}
+    set per_unit [expr {$stages * (1.0 + $q * $q) + $q / sqrt($alpha)}]
+    lassign [capacitors $targets] units
+    set needed [expr {int(ceil($units * $tail_least / $value - 1e-9))}]
+    set basis [expr {$basis eq "" ? "" : " $basis"}]
+    error [format "size: tail current %.4g nA at stage %d is under %.4g nA%s; a capacitor\
+        budget of %.4g pF or more meets it" [expr {$value * 1e9}] $stage \
+        [expr {$tail_least * 1e9}] $basis [expr {$needed * $per_unit * $unit_farads * 1e12}]]
+}
+
+# ---------------------------------------------------------------------------
+# Characterised cascade
+# ---------------------------------------------------------------------------
+
+# Tail currents of the first and last stage that put the first and last
+# velocity peaks of the characterised cascade on the targets, from the
+# guesses FIRST and LAST. A peak moves nearly in step with the tails.
+proc size::land {targets data c1 c2 ct wiring scale first last} {
+    dict with targets {}
+    lassign $peaks want_first want_last
+    lassign [cascade::band $peaks] low high
+    for {set run 0} {$run < $cascade::most_runs} {incr run} {
+        set tails [dict get [ladder::line_tails $data $first $last $stages] tails]
+        set model [ladder::model $data $tails $c1 $c2 $ct $wiring $scale]
+        lassign [cascade::peaks $model [list 0 [expr {$stages - 1}]] $low $high] got_first got_last
+        set error_first [expr {$want_first / $got_first}]
+        set error_last  [expr {$want_last / $got_last}]
+        if {abs($error_first - 1) < $cascade::match && abs($error_last - 1) < $cascade::match} {
+            return [list $first $last $model]
+        }
+        set first [expr {$first * $error_first}]
+        set last  [expr {$last * $error_last}]
+    }
+    error "size: the characterised end peaks did not settle in $cascade::most_runs runs"
 }
 
 # ---------------------------------------------------------------------------
@@ -364,12 +417,10 @@ proc size::resistor_ohms {w l} {
 # Segments of whole resistor units, end diodes of whole MOS units and the
 # reference currents with the line current added at the top and taken off
 # at the bottom
-proc size::line {stages targets fits} {
+proc size::line {stages targets data} {
     variable line_least
     variable line_share
     variable ota
-    set nfet [dict get $fits nfet]
-    set slope [expr {[dict get $nfet ut] / [dict get $nfet kappa]}]
     set unit [dict get $targets unit]
     set count [expr {[llength $stages] - 1}]
 
@@ -381,7 +432,7 @@ proc size::line {stages targets fits} {
 
     set first [dict get [lindex $stages 0] ib]
     set last  [dict get [lindex $stages end] ib]
-    set volts [expr {$slope * log($first / $last)}]
+    set volts [expr {[ladder::value $data vb $first] - [ladder::value $data vb $last]}]
     set amps [expr {$volts / $ohms}]
 
     # A unit of the tail's device carries the tail over its unit count
@@ -394,8 +445,7 @@ proc size::line {stages targets fits} {
         set diode [expr {max($tail, int(ceil($amps / ($line_share * $per_unit) - 1e-9)))}]
         dict set result diode_$end [dict create model nfet_01v8 w $mos_w l $mos_l units $diode]
         set amps_diode($end) [expr {$diode * $per_unit}]
-        dict set result vb_$end [format %.4g [expr {$slope * log($per_unit \
-            / ([dict get $nfet i0] * $mos_w / $mos_l))}]]
+        dict set result vb_$end [format %.4g [ladder::value $data vb $ib]]
     }
     dict set result segment [dict create model res_xhigh_po_0p35 \
         w [dict get $unit res w] l [dict get $unit res l] units $units]
@@ -420,8 +470,10 @@ proc size::mos {model unit units} {
         units $units]
 }
 
-# Sizing dictionary of TARGETS with the tt fits of FOLDER
-proc size::run {targets folder} {
+# Every size that the formulas set from TARGETS and the tt fits of FOLDER:
+# the unit counts, the capacitors and the guesses of the stage currents, as
+# a dict of their names
+proc size::draft {targets folder} {
     variable ota
     variable body
     variable mirror
@@ -485,12 +537,13 @@ proc size::run {targets folder} {
     set ohms_p [predict::ohmic $pfet $bias_p $resistor_p]
     set alpha_real [expr {$ohms_n * $ohms_p / ($ohms_n + $ohms_p) / $share * $per_amp}]
 
-    # Second pass at the realised alpha and C_t
+    # Second pass by the formulas, at the realised alpha and C_t, gives the
+    # guesses of the characterised search
     set ct_device [apex_capacitor [expr {sqrt($c1 * $c2 / $alpha_real)}]]
     set ct [dict get $ct_device farads]
     lassign [ends $targets $c1 $ct $alpha_real] first last
     set model [cascade::ladder $first $last $stages $q $alpha_real $c1 $ct]
-    set peaks [cascade::all_peaks $model {*}[cascade::band [dict get $targets peaks]]]
+    set guesses [stage_list $model $fit]
 
     set cres [dict create \
         body     $body \
@@ -504,21 +557,90 @@ proc size::run {targets folder} {
         mirror_p [mos pfet_01v8 $unit [expr {$copy * $mirror}]] \
         down_d   [mos nfet_01v8 $unit [expr {$copy * $copy * $mirror}]] \
         down_o   [mos nfet_01v8 $unit [expr {$copy * $mirror}]]]
+    set cells [dict create cres $cres ota [dict create \
+        input [mos nfet_01v8 $unit [dict get $ota input]] \
+        bump  [mos nfet_01v8 $unit [dict get $ota bump]] \
+        tail  [mos nfet_01v8 $unit [dict get $ota tail]] \
+        load  [mos pfet_01v8 $unit [dict get $ota load]]]]
 
-    set stages_list [check_stages [add_bias [stage_list $model $fit] $cres]]
-    set bias [line $stages_list $targets $fit]
+    set draft [dict create]
+    foreach name {unit stages linear_range cap_budget q alpha fit nfet pfet range c1_device
+            c2_device c1 c2 share ohms_n ohms_p want_n want_p per_amp alpha_real ct_device ct
+            first last guesses cres cells} {
+        dict set draft $name [set $name]
+    }
+    return $draft
+}
 
-    # Stage table, rounded for the file
+# Partial sizing of the unit counts alone, enough to write the ota and cres
+# netlists that the characterisation reads
+proc size::cells {targets folder} {
+    set draft [draft $targets $folder]
+    return [dict merge [dict get $draft cells] [dict create \
+        targets [dict create stages [dict get $draft stages]] \
+        unit [dict create mos [dict get $draft unit mos]]]]
+}
+
+# Sizing dictionary of TARGETS with the tt fits of FOLDER, the
+# characterisations of CHARACTERISATION and the section's wiring in the
+# file PARASITICS
+proc size::run {targets folder {characterisation ""} {parasitics ""}} {
+    if {$characterisation eq ""} {
+        set characterisation [file join $ngspice::project tests cases characterise]
+    }
+    if {$parasitics eq ""} {
+        set parasitics [file join $ngspice::project tests cases parasitics section.tcl]
+    }
+    set draft [draft $targets $folder]
+    dict with draft {}
+
+    # A guess of the formulas under the least characterised current lies far
+    # under the floor
+    if {[lindex [extreme $guesses ib least] 1] < [lindex $characterise::currents 0]} {
+        check_tail $guesses $targets "by the formulas"
+    }
+
+    # Characterised cascade with the section's extracted wiring
+    if {[catch {
+        set data [characterise::of $characterisation tt $cells]
+        set wiring [ladder::wiring extracted [parasitics::load $parasitics]]
+    } message]} {
+        error "size: $message"
+    }
+    set scale [expr {$per_amp / [dict get $data fit per_amp]}]
+
+    lassign [land $targets $data $c1 $c2 $ct $wiring $scale \
+        [dict get [lindex $guesses 0] ib] [dict get [lindex $guesses end] ib]] - - model
+    set peaks [cascade::all_peaks $model {*}[cascade::band [dict get $targets peaks]]]
+
+    # Stages of the characterised cascade: g and R of its curves, f0 the
+    # section's resonance as the hd3 bench finds it
+    set formula [expr {$ohms_n * $ohms_p / ($ohms_n + $ohms_p)}]
+    set found {}
+    set k 0
+    foreach stage [dict get $model stages] {
+        incr k
+        set amps [dict get $stage ib]
+        set g [expr {$scale * $amps * [ladder::value $data g_per_amp $amps]}]
+        set r [expr {[ladder::value $data r_ib $amps] / ($share * $amps)}]
+        set guess [expr {$g / (2 * $cascade::pi * sqrt($c1 * $c2))}]
+        lappend found [dict create stage $k ib $amps g $g r $r \
+            f0 [ladder::section_f0 [dict get $stage ota] $c1 $c2 $wiring $guess]]
+    }
+    set stages_list [check_stages [add_bias $found $cres] $targets]
+    set bias [line $stages_list $targets $data]
+
+    # Stage table, rounded for the file; Rn and Rp take R's share of the
+    # formulas
     set table {}
     foreach stage $stages_list peak $peaks {
         set fluid [dict get $stage fluid]
-        set rn [expr {$ohms_n / $fluid}]
-        set rp [expr {$ohms_p / $fluid}]
+        set r [dict get $stage r]
         set row [dict create stage [dict get $stage stage]]
         foreach {key value} [list f0 [dict get $stage f0] peak $peak g [dict get $stage g] \
-                ib [dict get $stage ib] r [dict get $stage r] fluid $fluid \
+                ib [dict get $stage ib] r $r alpha [expr {$r * [dict get $stage g]}] fluid $fluid \
                 density_n [dict get $stage density_n] density_p [dict get $stage density_p] \
-                rn $rn rp $rp] {
+                rn [expr {$r * $ohms_n / $formula}] rp [expr {$r * $ohms_p / $formula}]] {
             dict set row $key [format %.6g $value]
         }
         lappend table $row
@@ -531,11 +653,7 @@ proc size::run {targets folder} {
             pfet [dict filter $pfet key kappa i0 ut corner]] \
         unit [dict create mos [dict get $unit mos] mim [dict get $unit mim] \
             res [dict get $unit res]] \
-        ota [dict create \
-            input [mos nfet_01v8 $unit [dict get $ota input]] \
-            bump  [mos nfet_01v8 $unit [dict get $ota bump]] \
-            tail  [mos nfet_01v8 $unit [dict get $ota tail]] \
-            load  [mos pfet_01v8 $unit [dict get $ota load]]] \
+        ota [dict get $cells ota] \
         mimpair [dict create c1 $c1_device c2 $c2_device] \
         cres $cres \
         biasseg [dict create resistor [dict get $bias segment] \

@@ -47,20 +47,20 @@ set cochlea {
     }
     apex {
         ct             {model cap_mim_m3_1 w 23.91 l 23.91 units 1 farads 1.15777e-12}
-        rt             2.07818e+08
+        rt             1.43469e+08
     }
     bias {
-        diode_hi       {model nfet_01v8 w 4.0 l 4.0 units 5}
-        diode_lo       {model nfet_01v8 w 4.0 l 4.0 units 49}
-        iref_hi        4.65415e-08
-        iref_lo        3.65795e-08
-        diode_hi_amps  4.46333e-08
-        diode_lo_amps  3.84877e-08
+        diode_hi       {model nfet_01v8 w 4.0 l 4.0 units 4}
+        diode_lo       {model nfet_01v8 w 4.0 l 4.0 units 44}
+        iref_hi        4.24727e-08
+        iref_lo        3.8281e-08
+        diode_hi_amps  4.04628e-08
+        diode_lo_amps  4.02909e-08
         line_ohms      4.64429e+07
-        line_volts     0.0886224
-        line_amps      1.9082e-09
-        vb_first       0.4033
-        vb_last        0.3147
+        line_volts     0.0933463
+        line_amps      2.00992e-09
+        vb_first       0.4146
+        vb_last        0.3213
     }
     figures {
         pair_range_v   0.06137
@@ -69,25 +69,25 @@ set cochlea {
         ratio_p        3.2617
         f0_first       12988.8
         f0_last        1142.9
-        dr_1pct_v      0.2579
-        dr_aim_v       0.2408
+        dr_1pct_v      0.2586
+        dr_aim_v       0.2414
     }
     stages {
-        {stage 1 f0 12988.8 peak 7909.68 g 1.63213e-07 ib 1.78533e-08 r 1.82861e+07 fluid 2.38044e-09 density_n 1.9837e-10 density_p 1.83111e-10 rn 3.65151e+07 rp 3.66294e+07 swing 0.001334}
-        {stage 2 f0 11045.9 peak 5796.4 g 1.38798e-07 ib 1.51827e-08 r 2.15026e+07 fluid 2.02436e-09 density_n 1.68696e-10 density_p 1.5572e-10 rn 4.29381e+07 rp 4.30726e+07 swing 0.001334}
-        {stage 3 f0 9393.53 peak 4555.5 g 1.18035e-07 ib 1.29115e-08 r 2.5285e+07 fluid 1.72153e-09 density_n 1.43461e-10 density_p 1.32426e-10 rn 5.0491e+07 rp 5.06491e+07 swing 0.001334}
-        {stage 4 f0 7988.37 peak 3690.9 g 1.00379e-07 ib 1.09801e-08 r 2.97326e+07 fluid 1.46401e-09 density_n 1.22001e-10 density_p 1.12616e-10 rn 5.93724e+07 rp 5.95584e+07 swing 0.001334}
-        {stage 5 f0 6793.4 peak 3037.6 g 8.53632e-08 ib 9.3376e-09 r 3.49626e+07 fluid 1.24501e-09 density_n 1.03751e-10 density_p 9.57703e-11 rn 6.98161e+07 rp 7.00348e+07 swing 0.001334}
-        {stage 6 f0 5777.18 peak 2525.16 g 7.25938e-08 ib 7.9408e-09 r 4.11126e+07 fluid 1.05877e-09 density_n 8.82311e-11 density_p 8.14441e-11 rn 8.20969e+07 rp 8.2354e+07 swing 0.001334}
-        {stage 7 f0 4912.98 peak 2113.58 g 6.17346e-08 ib 6.75295e-09 r 4.83444e+07 fluid 9.00393e-10 density_n 7.50328e-11 density_p 6.9261e-11 rn 9.65378e+07 rp 9.68402e+07 swing 0.001334}
-        {stage 8 f0 4178.06 peak 1777.42 g 5.24998e-08 ib 5.74279e-09 r 5.68482e+07 fluid 7.65705e-10 density_n 6.38087e-11 density_p 5.89004e-11 rn 1.13519e+08 rp 1.13874e+08 swing 0.001334}
-        {stage 9 f0 3553.07 peak 1499.61 g 4.46465e-08 ib 4.88373e-09 r 6.68479e+07 fluid 6.51164e-10 density_n 5.42637e-11 density_p 5.00896e-11 rn 1.33487e+08 rp 1.33905e+08 swing 0.001334}
-        {stage 10 f0 3021.57 peak 1268.14 g 3.79679e-08 ib 4.15318e-09 r 7.86065e+07 fluid 5.53758e-10 density_n 4.61465e-11 density_p 4.25967e-11 rn 1.56968e+08 rp 1.57459e+08 swing 0.001334}
-        {stage 11 f0 2569.58 peak 1073.18 g 3.22883e-08 ib 3.53191e-09 r 9.24335e+07 fluid 4.70922e-10 density_n 3.92435e-11 density_p 3.62248e-11 rn 1.84578e+08 rp 1.85157e+08 swing 0.001334}
-        {stage 12 f0 2185.2 peak 917.705 g 2.74583e-08 ib 3.00358e-09 r 1.08693e+08 fluid 4.00477e-10 density_n 3.33731e-11 density_p 3.08059e-11 rn 2.17046e+08 rp 2.17726e+08 swing 0.001334}
-        {stage 13 f0 1858.32 peak 733.325 g 2.33509e-08 ib 2.55428e-09 r 1.27812e+08 fluid 3.4057e-10 density_n 2.83809e-11 density_p 2.61977e-11 rn 2.55225e+08 rp 2.56024e+08 swing 0.001334}
-        {stage 14 f0 1580.33 peak 687.289 g 1.98579e-08 ib 2.17219e-09 r 1.50294e+08 fluid 2.89625e-10 density_n 2.41354e-11 density_p 2.22788e-11 rn 3.00119e+08 rp 3.01059e+08 swing 0.001334}
-        {stage 15 f0 1343.94 peak 498.124 g 1.68874e-08 ib 1.84725e-09 r 1.76731e+08 fluid 2.463e-10 density_n 2.0525e-11 density_p 1.89462e-11 rn 3.5291e+08 rp 3.54016e+08 swing 0.001334}
-        {stage 16 f0 1142.9 peak 470.55 g 1.43612e-08 ib 1.57093e-09 r 2.07818e+08 fluid 2.09457e-10 density_n 1.74547e-11 density_p 1.61121e-11 rn 4.14988e+08 rp 4.16288e+08 swing 0.001334}
+        {stage 1 f0 11956.5 peak 7897.69 g 1.71197e-07 ib 2.02314e-08 r 1.36994e+07 alpha 2.34531 fluid 2.69752e-09 density_n 2.24793e-10 density_p 2.07501e-10 rn 2.73561e+07 rp 2.74418e+07 swing 0.001435}
+        {stage 2 f0 10314.7 peak 5881.42 g 1.47636e-07 ib 1.73241e-08 r 1.59351e+07 alpha 2.35259 fluid 2.30988e-09 density_n 1.9249e-10 density_p 1.77683e-10 rn 3.18204e+07 rp 3.192e+07 swing 0.001431}
+        {stage 3 f0 8876.1 peak 4666.9 g 1.27002e-07 ib 1.48023e-08 r 1.85808e+07 alpha 2.3598 fluid 1.97363e-09 density_n 1.64469e-10 density_p 1.51818e-10 rn 3.71036e+07 rp 3.72198e+07 swing 0.001427}
+        {stage 4 f0 7637.81 peak 3802.64 g 1.09247e-07 ib 1.26475e-08 r 2.16655e+07 alpha 2.3669 fluid 1.68634e-09 density_n 1.40528e-10 density_p 1.29718e-10 rn 4.32634e+07 rp 4.33989e+07 swing 0.001423}
+        {stage 5 f0 6571.98 peak 3138.44 g 9.39704e-08 ib 1.08064e-08 r 2.5262e+07 alpha 2.37388 fluid 1.44086e-09 density_n 1.20072e-10 density_p 1.10835e-10 rn 5.04451e+07 rp 5.06031e+07 swing 0.001419}
+        {stage 6 f0 5646.45 peak 2612.91 g 8.07095e-08 ib 9.22231e-09 r 2.94938e+07 alpha 2.38043 fluid 1.22964e-09 density_n 1.0247e-10 density_p 9.45878e-11 rn 5.88956e+07 rp 5.908e+07 swing 0.001415}
+        {stage 7 f0 4844.25 peak 2182.61 g 6.92199e-08 ib 7.86124e-09 r 3.44783e+07 alpha 2.38658 fluid 1.04816e-09 density_n 8.73471e-11 density_p 8.06281e-11 rn 6.88489e+07 rp 6.90645e+07 swing 0.001412}
+        {stage 8 f0 4155.87 peak 1836.7 g 5.93638e-08 ib 6.70104e-09 r 4.03046e+07 alpha 2.39263 fluid 8.93471e-10 density_n 7.4456e-11 density_p 6.87286e-11 rn 8.04833e+07 rp 8.07353e+07 swing 0.001408}
+        {stage 9 f0 3565.18 peak 1548.63 g 5.09092e-08 ib 5.71206e-09 r 4.71148e+07 alpha 2.39858 fluid 7.61608e-10 density_n 6.34674e-11 density_p 5.85853e-11 rn 9.40825e+07 rp 9.43772e+07 swing 0.001405}
+        {stage 10 f0 3051.12 peak 1309.68 g 4.35547e-08 ib 4.86013e-09 r 5.51836e+07 alpha 2.4035 fluid 6.48017e-10 density_n 5.40015e-11 density_p 4.98475e-11 rn 1.10195e+08 rp 1.1054e+08 swing 0.001401}
+        {stage 11 f0 2610.45 peak 1108.21 g 3.7252e-08 ib 4.13444e-09 r 6.46473e+07 alpha 2.40824 fluid 5.51258e-10 density_n 4.59382e-11 density_p 4.24045e-11 rn 1.29093e+08 rp 1.29497e+08 swing 0.001398}
+        {stage 12 f0 2233.35 peak 948.448 g 3.18604e-08 ib 3.5171e-09 r 7.57331e+07 alpha 2.41289 fluid 4.68947e-10 density_n 3.90789e-11 density_p 3.60728e-11 rn 1.5123e+08 rp 1.51703e+08 swing 0.001395}
+        {stage 13 f0 1909.16 peak 753.319 g 2.72269e-08 ib 2.9902e-09 r 8.87729e+07 alpha 2.41701 fluid 3.98693e-10 density_n 3.32244e-11 density_p 3.06687e-11 rn 1.77269e+08 rp 1.77824e+08 swing 0.001392}
+        {stage 14 f0 1629.53 peak 717.25 g 2.32316e-08 ib 2.53938e-09 r 1.04178e+08 alpha 2.42023 fluid 3.38584e-10 density_n 2.82154e-11 density_p 2.6045e-11 rn 2.08032e+08 rp 2.08683e+08 swing 0.001389}
+        {stage 15 f0 1390.81 peak 525.948 g 1.9822e-08 ib 2.15653e-09 r 1.22256e+08 alpha 2.42336 fluid 2.87538e-10 density_n 2.39615e-11 density_p 2.21183e-11 rn 2.4413e+08 rp 2.44895e+08 swing 0.001386}
+        {stage 16 f0 1187.05 peak 469.804 g 1.69125e-08 ib 1.83141e-09 r 1.43469e+08 alpha 2.42642 fluid 2.44187e-10 density_n 2.0349e-11 density_p 1.87837e-11 rn 2.8649e+08 rp 2.87387e+08 swing 0.001383}
     }
 }

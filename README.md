@@ -9,12 +9,14 @@ wranel is a tclsh program, bin/wranel, with its library in lib/wranel/. Its comm
 | Command              | Reads                                 | Writes                                         |
 |----------------------|---------------------------------------|------------------------------------------------|
 | `bin/wranel fit`     | device, corner                        | kappa, I0 and UT in tests/cases/fit/           |
-| `bin/wranel size`    | design/cochlea.tcl, the tt fits       | the sizing dictionary build/sizing/cochlea.tcl |
+| `bin/wranel characterise` | design/cochlea.tcl, the fits at `--corner` | admittances of the ota and of the fluid resistor with its followers over 1 nA to 316 nA of tail, in tests/cases/characterise/ |
+| `bin/wranel parasitics` | build/extracted/section.spice      | the section's wiring capacitance in tests/cases/parasitics/section.tcl |
+| `bin/wranel size`    | design/cochlea.tcl, the tt fits, the tt characterisation, the section's wiring | the sizing dictionary build/sizing/cochlea.tcl |
 | `bin/wranel netlist` | build/sizing/cochlea.tcl              | one SPICE file a cell in build/spice/, and the testbench values of the cascade and of the cres bench |
 | `bin/wranel ideal`   | the sizing, `--stages N`              | roll-off, phase and peak step of the ideal cascade, and with `--spice FILE` its subcircuit |
-| `bin/wranel predict` | the sizing, the fits at `--corner`    | gm and Req at `--ib`, every tap's peak, or the input levels of 1% and 0.85% HD3 at tap 8 (`dr`) |
+| `bin/wranel predict` | the sizing, the fits and characterisation at `--corner` | gm and Req at `--ib`, every tap's peak in the `--view` extracted or schematic, or the input levels of 1% and 0.85% HD3 at tap 8 (`dr`) |
 
-checks/agreement.tcl holds wranel's gm, Req and tap peaks within 25% of ngspice on the netlists of build/spice, at 2 nA and 12 nA in both orders, Req also at the sizing's least fluid-resistor bias against 12 nA, and on the 16 taps of the cascade. `make test` runs it, and `make agreement` runs it alone.
+checks/agreement.tcl holds wranel's gm, Req and tap peaks within 5% of ngspice on the netlists of build/spice, at 2 nA and 12 nA in both orders, Req also at the sizing's least fluid-resistor bias against 12 nA, and on the 16 taps of the cascade. `make test` runs it, and `make agreement` runs it alone.
 
 design/cochlea.tcl holds only the targets: the tap 1 and tap 16 peaks, the stage count, the linear range, the capacitor budget, Q and alpha. Every size follows from them, and both the netlists and the Magic Tcl generators in layout/ read the one sizing dictionary.
 
@@ -31,6 +33,8 @@ The commands below build and test the project from its root. CI runs the first t
 | `make agreement` | the agreement check alone                                          |
 | `make mc`   | 300 Monte Carlo samples of each bench at tt, outside CI (build/mc/), with the rows of signoff/mc.toml |
 | `make fit`  | the six device fits in tests/cases/fit, from `bin/wranel fit`           |
+| `make characterise` | the characterisations at tt, ss and ff in tests/cases/characterise |
+| `make parasitics` | the section's wiring capacitance in tests/cases/parasitics, from its extraction |
 
 `make test` ends with the line `N passed, N failed`, and fails when sign-off fails, the agreement check fails, or a case fails that tests/misses.txt does not list. `.ci/run` installs what is missing, calls `make test`, and prints signoff/pending and tests/misses.txt.
 
