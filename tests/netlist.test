@@ -136,17 +136,17 @@ test netlist-stage-count {stage holds a section, a cres and two followers} -body
 } -result {{A B E VB VDD VSS section} {AP A T VB VDD VSS cres} {AP T T VB VDD VSS ota} {A T T VB VDD VSS ota}}
 
 # cascade16: 16 stages, 15 segments, apex cres with two followers, C_t of
-# one plate 23.91 um square, end diodes of 5 and 49 units. Each diode
-# takes the least units that keep the line's 1.9082 nA at 5% of its
-# current or less, at 8.9267 nA and 0.78547 nA a unit:
-# 1.9082/(0.05 x 8.9267) = 4.28 and 1.9082/(0.05 x 0.78547) = 48.6.
+# one plate 23.91 um square, end diodes of 4 and 44 units. Each diode
+# takes the least units that keep the line's 2.0099 nA at 5% of its
+# current or less, at 10.116 nA and 0.91571 nA a unit:
+# 2.0099/(0.05 x 10.116) = 3.97 and 2.0099/(0.05 x 0.91571) = 43.9.
 test netlist-cascade-count {cascade16 holds its stages, line, apex and diodes} -body {
     set counts {}
     foreach pair [instances cascade16] {
         dict incr counts [lindex $pair 1]
     }
     set counts
-} -result {stage 16 cres 1 ota 2 sky130_fd_pr__cap_mim_m3_1 1 biasseg 15 sky130_fd_pr__nfet_01v8 54}
+} -result {stage 16 cres 1 ota 2 sky130_fd_pr__cap_mim_m3_1 1 biasseg 15 sky130_fd_pr__nfet_01v8 48}
 
 test netlist-cascade-ladder {each stage hangs from the previous fluid node} -body {
     set wrong {}
@@ -176,11 +176,11 @@ test netlist-cascade-apex {C_t is 571.69 um2 of MiM from AT to VSS} -body {
     format %.2f $area
 } -result 571.69
 
-test netlist-cascade-diodes {the end diodes are 5 and 49 units on the reference pins} -body {
+test netlist-cascade-diodes {the end diodes are 4 and 44 units on the reference pins} -body {
     set counts [wiring cascade16]
     list [dict get $counts {diode_hi {IREF_HI IREF_HI VSS VSS}}] \
         [dict get $counts {diode_lo {IREF_LO IREF_LO VSS VSS}}]
-} -result {5 49}
+} -result {4 44}
 
 # ---------------------------------------------------------------------------
 # Against the sizing
@@ -307,7 +307,7 @@ test netlist-section-order {the tails follow the stage order, in both orders} -b
     list [section_tails [netlist::section_values $sizes]] \
         [section_tails [netlist::section_values $reversed]] \
         [format "%.6g %.6g" [dict get [lindex $stages 0] ib] [dict get [lindex $stages end] ib]]
-} -result {{1.78533e-08 1.57093e-09} {1.57093e-09 1.78533e-08} {1.78533e-08 1.57093e-09}}
+} -result {{2.02314e-08 1.83141e-09} {1.83141e-09 2.02314e-08} {2.02314e-08 1.83141e-09}}
 
 test netlist-section-no-stages {a sizing with no stages gives no tails} -body {
     lmap bad [list [dict remove $sizes stages] [dict replace $sizes stages {}]] {
