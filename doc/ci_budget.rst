@@ -131,6 +131,21 @@ resistor (doc/cres.rst), on the tree of its commit unless stated.
   their GDS in KLayout, the size of each block of cres from
   ``cres::block_size`` in Magic, and the capacitance between each pair of
   nets in build/extracted/cres.spice, summed by a script outside the tree.
+- Run AY: ``.ci/run`` on a fresh clone of commit c8d5ed2, which sized the
+  cascade by its characterised models, as run M.
+- Run AZ: ``signoff sim signoff/cochlea.toml ac --corner C --samples 0`` at
+  tt, ss and ff, on the tree of commit 26f805c (the formula sizing) and on
+  that of commit dc87a85 (the characterised sizing).
+- Run BA: the ac bench through ngspice::bench at tt on the netlists of
+  commit dc87a85 with build/extracted/section.spice in place of the
+  schematic section and the operating-point aids of the testbench values
+  removed, one thread, outside CI (doc/sizing.rst, section 1.8).
+- Run BB: decks and a Python copy of the characterised model outside the
+  tree, on the netlists of commit 26f805c at tt: the ac bench with 1 uF on
+  every bias-line tap, the fluid resistor's 2-port read from the AC
+  current of voltage sources with the sparse and KLU solvers and with other
+  circuits in the same deck, and the model read between four currents a
+  decade at the same f and at the same f/Ib.
 - Run W: ``signoff sim signoff/cochlea.toml ac --corner tt --samples 300``
   and the same of the supply bench, as ``make mc`` runs them, on the tree
   of commit 364af90 under ``taskset -c 2-7``, timed by /usr/bin/time.
@@ -558,3 +573,15 @@ CPU-minutes, and took 27.3 minutes on two cores. Run AS shared the machine
 with runs of the cres bench on the other cores and took longer for the same
 work; run AT ran with less beside it, so its figures are the ones to compare
 with later runs.
+
+Run AY used 3186 s of user time and 156 s of system time, about 56
+CPU-minutes, and took 33.2 minutes on two cores, 9 CPU-minutes more than run
+AT. The characterised sizing added these steps: tests/characterise.test
+regenerates the three corners (about 20 s of one core each), tests/size.test
+characterises two more maps for its tail cases (about 45 s),
+tests/landing.test runs the hd3 bench on the extracted and the schematic
+section and the ac bench once (about 47 s), and ``make extracted`` now also
+extracts the section. The characterisation belongs to the plan's first
+step, wranel fit, size and netlists, which now takes about 2.5 CPU-minutes
+against its 3. The spec check took 1429 s, against 1496 s in run AS. The
+stage currents rose by 13% to 17%, which slows no bench measurably.

@@ -24,8 +24,9 @@ study do not exist yet. A row whose test is missing names the open item in
 signoff/pending that keeps it open. For O4 the figures are those of
 doc/hd3.rst, from the CI run and make mc of commit c428e23. Section 1.3
 holds the review of the sizing change of wranel size, section 1.4 that
-of the fluid resistor's common mode, and sections 1.5 and 1.6 the reviews
-of the extracted cascade's cost and of C1 at 2 pF.
+of the fluid resistor's common mode, sections 1.5 and 1.6 the reviews
+of the extracted cascade's cost and of C1 at 2 pF, and section 1.7 that of
+the characterised models of wranel size and predict.
 
 1.1 First round
 ---------------

@@ -69,7 +69,8 @@ resistor with its two followers is its characterised 2-port, and the apex
 is one more at the stage 16 bias into C_t. Between characterised currents
 every admittance is read at the same f/Ib and its conductance over Ib,
 because the time constants of the weak-inversion cells scale as 1/Ib; read
-at the same f the model missed the schematic by up to 4.6%. The stages'
+at the same f the model missed the schematic by up to 4.6% (run BB of
+doc/ci_budget.rst). The stages'
 tails lie on the straight bias line between the end diodes' characterised
 gate voltages. wranel moves the stage 1 and stage 16 tails until the tap 1
 and last-tap peaks of this model lie within 0.1% of the targets. The map
@@ -188,10 +189,10 @@ nominal resistors and capacitors.
 Each deck holds VB at the gate voltage of one diode-connected tail unit
 carrying Ib over the tail's units, copied by a controlled source so that VB
 is an AC ground, as a bias-line tap is (1 uF on every tap of the cascade
-moved no peak by more than 0.04%). Every port sits at 0.9 V behind a
+moved no peak by more than 0.04%, run BB). Every port sits at 0.9 V behind a
 1 kOhm sense resistor, and its current is read from node voltages, because
 ngspice's AC current of a voltage source on these nodes came out up to 40%
-apart between solvers and deck contents. The file holds, for each current,
+apart between solvers and deck contents (run BB). The file holds, for each current,
 the diode's gate voltage vb, the ota's admittance at INP, INN and OUT at
 1 kHz, the fluid resistor with its followers as a 2-port at P and N at ten
 points a decade from 10 Hz to 200 kHz, g/Ib and R Ib,n, and their ratios to
@@ -427,7 +428,8 @@ bottom plate on VSS.
 The characterised models are measured by the agreement check
 (doc/predict.rst, section 3) and by tests/landing.test, which runs the hd3
 bench and the ac bench at tt on the netlists of the sizing. The table gives
-the figures of run AY of doc/ci_budget.rst.
+the figures of run AY of doc/ci_budget.rst; the tilt is printed by
+tests/netlist.test.
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +465,8 @@ wiring. On the cascade16 schematic, which has none of it, the ac bench puts
 every peak 3.3% to 5.3% above the map (8313.3 Hz at tap 1 and 491.7 Hz at
 tap 16 against 7897.7 Hz and 469.8 Hz), so the test's 3% is a listed miss.
 A run outside CI of the same cascade with the extracted section in place of
-the schematic one (tt, unaided operating point, 100 s) put every peak
+the schematic one (run BA, tt, unaided operating point, 100 s of one core)
+put every peak
 within 0.56% of the map, 7882.4 Hz at tap 1 and 470.55 Hz at tap 16, with a
 least step of 4.76%. The drawn cres adds wiring on T that the model does
 not count, which a lumped run of the review put at a further 0.6% to 2.4%
@@ -471,7 +474,9 @@ below the map (finding C4 of doc/design_review.rst).
 
 Before this sizing, with the formulas alone, the same schematic read 7361.7
 Hz at tap 1 and 426.7 Hz at tap 16 against the map's 7909.7 Hz and
-470.6 Hz.
+470.6 Hz (run AZ). At sign-off's ss and ff, which also move the MiM
+capacitance, the characterised sizing's schematic puts tap 1 at 7429.4 Hz
+and 9346.7 Hz and tap 16 at 441.5 Hz and 549.6 Hz (run AZ).
 
 The earlier comparison below is from run O of doc/ci_budget.rst, on the
 C1 = 4 pF baseline sized by the formulas.

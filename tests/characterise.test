@@ -142,6 +142,10 @@ test characterise-load-key {a file without its frequencies fails} -body {
     characterise::load [edited no_hertz.tcl {^    hertz .*$} {}]
 } -returnCodes error -match glob -result {characterise: *no_hertz.tcl: no hertz}
 
+test characterise-load-formula {a file whose recorded formula is no number fails} -body {
+    characterise::load [edited formula.tcl {(per_amp )[0-9.e+-]+} {\1x}]
+} -returnCodes error -match glob -result {characterise: *formula.tcl: the recorded formula per_amp is not a positive number}
+
 test characterise-load-point-key {a current without its diode voltage fails} -body {
     characterise::load [edited no_vb.tcl {^            vb .*$} {}]
 } -returnCodes error -match glob -result {characterise: *no_vb.tcl: current 1 has no vb}

@@ -362,6 +362,11 @@ proc characterise::load {path} {
             error "characterise: $path: no $key"
         }
     }
+    foreach key {per_amp r_ib} {
+        if {[catch {dict get $data fit $key} value] || ![fit::positive $value]} {
+            error "characterise: $path: the recorded formula $key is not a positive number"
+        }
+    }
     set frequencies [dict get $data hertz]
     set points [dict get $data points]
     if {[llength $points] < 2} {
