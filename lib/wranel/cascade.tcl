@@ -40,6 +40,11 @@ proc cascade::ladder {first last stages q alpha c1 {ct ""}} {
     return [dict create c1 $c1 c2 $c2 rt $rt ct $ct sections $sections]
 }
 
+# The same ladder with its end resonances last, as a search varies them
+proc cascade::ladder_of {stages q alpha c1 ct first last} {
+    return [ladder $first $last $stages $q $alpha $c1 $ct]
+}
+
 # Velocity V(A_k) - V(B_k) of every tap for 1 V at IN, as {re im} pairs.
 # The admittance is built back from the apex, then the voltage forward
 # from IN. A characterised cascade or section (ladder.tcl) is solved by its

@@ -258,6 +258,13 @@ proc ladder::model {data tails c1 c2 ct wiring scale} {
         apex [cres $data [lindex $tails end]]]
 }
 
+# The characterised cascade whose end tails FIRST and LAST set its stages
+# along the bias line, as a search varies them
+proc ladder::model_of {data stages c1 c2 ct wiring scale first last} {
+    set tails [dict get [line_tails $data $first $last $stages] tails]
+    return [model $data $tails $c1 $c2 $ct $wiring $scale]
+}
+
 # Velocity V(A_k) - V(B_k) of every tap for 1 V at IN, as {re im} pairs.
 # The admittance is built back from the apex through each fluid resistor's
 # 2-port, then the voltage forward from IN.

@@ -166,9 +166,7 @@ proc size::pair_range {ratio} {
 proc size::capacitors {targets} {
     variable whole_tolerance
     dict with targets {}
-    set unit_farads [sizing::mim_farads [dict create w [dict get $unit mim w] \
-        l [dict get $unit mim l] units 1]]
-    set per_unit [expr {$stages * (1.0 + $q * $q) + $q / sqrt($alpha)}]
+    lassign [budget_rate $targets] unit_farads per_unit
     set units [expr {int(floor($cap_budget / ($per_unit * $unit_farads) * (1 + 1e-9)))}]
     if {$units < 1} {
         error [format "size: capacitor budget %.4g F is under one MiM unit of %.4g F\
@@ -182,6 +180,15 @@ proc size::capacitors {targets} {
             whole units" $c2_units]
     }
     return [list $units $whole]
+}
+
+# One MiM unit's capacitance, and the units of the budget for each unit of
+# C1: C1 and C2 of every stage and C_t = Q C1/sqrt(alpha)
+proc size::budget_rate {targets} {
+    dict with targets {}
+    set unit_farads [sizing::mim_farads [dict create w [dict get $unit mim w] \
+        l [dict get $unit mim l] units 1]]
+    return [list $unit_farads [expr {$stages * (1.0 + $q * $q) + $q / sqrt($alpha)}]]
 }
 
 # C_t as the least count of equal square plates no wider than the kit
@@ -204,27 +211,35 @@ proc size::apex_capacitor {farads} {
 # End resonances
 # ---------------------------------------------------------------------------
 
-# f0 of the first and last stage that put the first and last velocity
-# peaks on the targets
-proc size::ends {targets c1 ct alpha} {
+# FIRST and LAST, the end values of a cascade that BUILD (a command prefix
+# given them) returns, moved until its first and last velocity peaks lie on
+# the targets. A peak moves nearly in step with either end value.
+proc size::settle {targets build first last what} {
     dict with targets {}
     lassign $peaks want_first want_last
     lassign [cascade::band $peaks] low high
-    set first [expr {$want_first * 1.6}]
-    set last  [expr {$want_last * 2.4}]
     for {set run 0} {$run < $cascade::most_runs} {incr run} {
-        set model [cascade::ladder $first $last $stages $q $alpha $c1 $ct]
+        set model [{*}$build $first $last]
         lassign [cascade::peaks $model [list 0 [expr {$stages - 1}]] $low $high] \
             got_first got_last
         set error_first [expr {$want_first / $got_first}]
         set error_last  [expr {$want_last / $got_last}]
         if {abs($error_first - 1) < $cascade::match && abs($error_last - 1) < $cascade::match} {
-            return [list $first $last]
+            return [list $first $last $model]
         }
         set first [expr {$first * $error_first}]
         set last  [expr {$last * $error_last}]
     }
-    error "size: the end resonances did not settle in $cascade::most_runs runs"
+    error "size: the $what did not settle in $cascade::most_runs runs"
+}
+
+# f0 of the first and last stage of the ideal ladder that put the first
+# and last velocity peaks on the targets
+proc size::ends {targets c1 ct alpha} {
+    dict with targets {}
+    set build [list cascade::ladder_of $stages $q $alpha $c1 $ct]
+    return [lrange [settle $targets $build [expr {[lindex $peaks 0] * 1.6}] \
+        [expr {[lindex $peaks 1] * 2.4}] "end resonances"] 0 1]
 }
 
 # ---------------------------------------------------------------------------
@@ -317,17 +332,9 @@ proc size::extreme {stages key sense} {
 # Limits of the bias currents on every stage, one line naming the first
 # broken
 proc size::check_stages {stages {targets ""}} {
-    variable tail_least
     variable fluid_least
     variable density_most
-    if {$targets ne ""} {
-        check_tail $stages $targets
-    }
-    lassign [extreme $stages ib least] stage value
-    if {$value < $tail_least} {
-        error [format "size: tail current %.4g nA at stage %d is under %.4g nA" \
-            [expr {$value * 1e9}] $stage [expr {$tail_least * 1e9}]]
-    }
+    check_tail $stages $targets
     lassign [extreme $stages fluid least] stage value
     if {$value < $fluid_least} {
         error [format "size: fluid-resistor bias current %.4g nA at stage %d is\
@@ -344,26 +351,27 @@ proc size::check_stages {stages {targets ""}} {
     return $stages
 }
 
-# The least tail at or over its floor, else one line that also names the
-# least capacitor budget that meets it. At a fixed map every tail grows in
-# step with C1, so the budget is the one of the whole units that scale the
-# least tail past the floor.
-proc size::check_tail {stages targets {basis ""}} {
+# The least tail at or over its floor, else one line that names it and,
+# given the TARGETS, the least capacitor budget that meets it. At a fixed
+# map every tail grows in step with C1, so the budget is the one of the
+# whole units that scale the least tail past the floor.
+proc size::check_tail {stages {targets ""} {basis ""}} {
     variable tail_least
     lassign [extreme $stages ib least] stage value
     if {$value >= $tail_least} {
         return
     }
-    set unit [dict get $targets unit mim]
-    set unit_farads [sizing::mim_farads [dict create w [dict get $unit w] l [dict get $unit l] units 1]]
-    dict with targets {}
-    set per_unit [expr {$stages * (1.0 + $q * $q) + $q / sqrt($alpha)}]
+    set message [format "size: tail current %.4g nA at stage %d is under %.4g nA" \
+        [expr {$value * 1e9}] $stage [expr {$tail_least * 1e9}]]
+    if {$targets eq ""} {
+        error $message
+    }
+    lassign [budget_rate $targets] unit_farads per_unit
     lassign [capacitors $targets] units
     set needed [expr {int(ceil($units * $tail_least / $value - 1e-9))}]
     set basis [expr {$basis eq "" ? "" : " $basis"}]
-    error [format "size: tail current %.4g nA at stage %d is under %.4g nA%s; a capacitor\
-        budget of %.4g pF or more meets it" [expr {$value * 1e9}] $stage \
-        [expr {$tail_least * 1e9}] $basis [expr {$needed * $per_unit * $unit_farads * 1e12}]]
+    error [format "%s%s; a capacitor budget of %.4g pF or more meets it" $message $basis \
+        [expr {$needed * $per_unit * $unit_farads * 1e12}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -372,24 +380,10 @@ proc size::check_tail {stages targets {basis ""}} {
 
 # Tail currents of the first and last stage that put the first and last
 # velocity peaks of the characterised cascade on the targets, from the
-# guesses FIRST and LAST. A peak moves nearly in step with the tails.
+# guesses FIRST and LAST, and the cascade
 proc size::land {targets data c1 c2 ct wiring scale first last} {
-    dict with targets {}
-    lassign $peaks want_first want_last
-    lassign [cascade::band $peaks] low high
-    for {set run 0} {$run < $cascade::most_runs} {incr run} {
-        set tails [dict get [ladder::line_tails $data $first $last $stages] tails]
-        set model [ladder::model $data $tails $c1 $c2 $ct $wiring $scale]
-        lassign [cascade::peaks $model [list 0 [expr {$stages - 1}]] $low $high] got_first got_last
-        set error_first [expr {$want_first / $got_first}]
-        set error_last  [expr {$want_last / $got_last}]
-        if {abs($error_first - 1) < $cascade::match && abs($error_last - 1) < $cascade::match} {
-            return [list $first $last $model]
-        }
-        set first [expr {$first * $error_first}]
-        set last  [expr {$last * $error_last}]
-    }
-    error "size: the characterised end peaks did not settle in $cascade::most_runs runs"
+    set build [list ladder::model_of $data [dict get $targets stages] $c1 $c2 $ct $wiring $scale]
+    return [settle $targets $build $first $last "characterised end peaks"]
 }
 
 # ---------------------------------------------------------------------------
