@@ -11,12 +11,13 @@ Cascade ac and supply data
 
 The ac bench (benches/ac.sp) drives IN of cascade16 at 0.9 V with a unit AC
 source and feeds IREF_HI and IREF_LO from current sources of the testbench
-at wranel's values (55.47 nA and 37.39 nA at the baseline). It reads the
-operating point, then the velocity V(A_k) - V(B_k) of all 16 taps in one AC
-run from 20 Hz to 40 kHz at 100 points a decade. The supply bench
-(benches/supply.sp) reads the operating point alone. Until the top cell
-exists it covers cascade16 alone, so its figure lacks the mux, the readout
-followers and IREF_RD (about 400 nA in the plan's budget).
+at the sizing's values, which "Sizing of the cascade" lists in the table of
+other sizes of section 1.6. It reads the operating point, then the velocity
+V(A_k) - V(B_k) of all 16 taps in one AC run from 20 Hz to 40 kHz at 100
+points a decade. The supply bench (benches/supply.sp) reads the operating
+point alone. Until the top cell exists it covers cascade16 alone, so its
+figure lacks the mux, the readout followers and IREF_RD (about 400 nA in
+the architecture's section 3.1).
 
 The figures that the two benches print are listed below. The tap figures
 come from the steps of benches/measure.inc and follow the definitions of
@@ -74,11 +75,11 @@ voids the run.
 cells, and both benches include it. It holds the reference currents as
 parameters, a starting guess at every port (IN, A_k and B_k at 0.9 V, the
 line ends at the sizing's VB_1 and VB_16) and the options ``klu`` and
-``gminsteps=0``. From the guesses Newton's method converges directly at tt
-and ff. At ss and in the mismatch samples it does not, and ngspice falls
-back to a homotopy. The times below are from ``signoff sim`` of the ac
-bench in run T, one run on an otherwise idle machine. Each run solves the
-operating point twice, once for ``op`` and again for ``ac``.
+``gminsteps=0``. In run T Newton's method converged directly from the
+guesses at tt and ff. At ss and in the mismatch samples it did not, and
+ngspice fell back to a homotopy. The times below are from ``signoff sim``
+of the ac bench in run T, one run on an otherwise idle machine. Each run
+solves the operating point twice, once for ``op`` and again for ``ac``.
 
 .. list-table::
    :header-rows: 1
@@ -114,22 +115,60 @@ operating point twice, once for ``op`` and again for ``ac``.
      - 19.2
 
 Gmin stepping must walk down to the gmin of 1e-15 that every deck carries,
-which is the slow part. The two homotopies end on operating points whose
-tap peaks differ by up to 0.03% (fpk1 6411.1 Hz against 6413.1 Hz at ss),
-which is within ngspice's default reltol of 1e-3 on the bias currents and
-far below the 0.1% that the peak-order row resolves.
+which is the slow part. In run T the two homotopies ended on operating
+points whose tap peaks differed by up to 0.03% (fpk1 6411.1 Hz against
+6413.1 Hz at ss), which is within ngspice's default reltol of 1e-3 on the
+bias currents and far below the 0.1% that the peak-order row resolves.
 
 3 Figures
 =========
 
-The rows below are from the signoff run of ``.ci/run`` in run V (run U gave
-the same figures), on the schematic of cascade16 with the fluid resistor as
-first built and C1 = 4 pF. doc/cres.rst, section 3, gives the same rows for
-the repaired fluid resistor, and doc/dr.rst, section 5, for C1 = 2 pF with
-the halved floors, the point now sized. The samples are the 30
-fixed-seed mismatch samples at tt. Every binding row is met on the
-schematic, and stays open in signoff/pending until the layout of cascade16
-is extracted.
+The rows below are from the signoff run of ``.ci/run`` in run AY, on the
+schematic of cascade16 at the baseline sizing (C1 = 2 pF, sized by the
+characterised models). The worst sample is the worst of the 30 fixed-seed
+mismatch samples at tt. Every binding row is met on the schematic, and
+stays open in signoff/pending until the layout of cascade16 is extracted.
+"Sizing of the cascade", section 1.8, gives the peaks of taps 1 and 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 22 20 20
+
+   * - Figure
+     - Limit
+     - Worst corner
+     - Worst sample
+     - Margin
+   * - peak_step_min_pct
+     - >= 0.1
+     - 5.55 (ff)
+     - 2.98
+     - 2.88 points
+   * - rolloff12_db_oct
+     - >= 40
+     - 46.78 (ss)
+     - 46.04
+     - 6.04 dB/oct
+   * - phase16_deg
+     - >= 540
+     - 652.4 (ss)
+     - 645.6
+     - 105.6 deg
+   * - idd_ua
+     - <= 5
+     - 0.935 (ff)
+     - 0.949
+     - 4.05 uA
+
+3.1 First sizing
+----------------
+
+The rows below were read in the signoff run of ``.ci/run`` in run V (run U
+gave the same figures), on the schematic of cascade16 with the fluid
+resistor as first built, C1 = 4 pF and the formula sizing. "Fluid
+resistor", section 3, gives the same rows for the repaired fluid resistor,
+and "Dynamic range and the choice of C1", section 5, for C1 = 2 pF with the
+halved floors. The samples are the 30 fixed-seed mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -171,13 +210,13 @@ is extracted.
      - 1.320 (sample 17)
      - 3.68 uA
 
-The stretch rows of 100 dB/oct and 1080 deg are missed by about half, as
+The stretch rows of 100 dB/oct and 1080 deg were missed by about half, as
 the ideal cascade of 16 stages predicts (47.7 dB/oct and 686 deg in
-doc/predict.rst).
+"Predictions", section 2).
 
-The figures with no bound are listed below. The design value of the tilt is
-the sizing's 88.6 mV, which takes the slope UT/kappa of the tt fit. The
-simulated tilt is 7.7% above it at tt, which moves the ends of the map but
+The figures with no bound are listed below. The design value of the tilt on
+that sizing was 88.6 mV, which took the slope UT/kappa of the tt fit. The
+simulated tilt was 7.7% above it at tt, which moved the ends of the map but
 not its order.
 
 .. list-table::
@@ -205,17 +244,18 @@ not its order.
      - 3.02
      - 2.99 to 3.06
 
-The peaks run from 7199 Hz at tap 1 to 443 Hz at tap 16 at tt, 9% and 6%
-under the sizing's 7900 Hz and 470 Hz, as the agreement check found
-(doc/predict.rst). The weakest step is the one from tap 13 to tap 14 at
-every corner (697.9 Hz to 656.3 Hz at tt) and in the worst sample (674.3 Hz
-to 661.3 Hz). There the taps near the apex pair up, as the architecture's
-section 2 warns, and the ideal cascade gives 6.7% for the same pair. The
-samples spread the least step with a sigma of 1.77 points about its mean.
+The peaks ran from 7199 Hz at tap 1 to 443 Hz at tap 16 at tt, 9% and 6%
+under the sizing's 7900 Hz and 470 Hz, as the agreement check then found
+("Predictions", section 3). The weakest step was the one from tap 13 to
+tap 14 at every corner (697.9 Hz to 656.3 Hz at tt) and in the worst sample
+(674.3 Hz to 661.3 Hz). There the taps near the apex pair up, as the
+architecture's section 2 warns, and the ideal cascade of that sizing gave
+6.7% for the same pair. The samples spread the least step with a sigma of
+1.77 points about its mean.
 
 The same benches at tt over 300 fixed-seed samples (run W, as ``make mc``
-runs them) give the worst figures below. The least step of the first 30
-samples is also the least of all 300.
+runs them) gave the worst figures below. The least step of the first 30
+samples was also the least of all 300.
 
 .. list-table::
    :header-rows: 1
@@ -303,15 +343,15 @@ step with no peak step before it. A
 printed figure that is no number is refused by the reader of the runs.
 
 On a response that is not symmetric in log f the parabola reads the peak
-about 0.1% low (969.3 Hz against 970.2 Hz on the six-pole case). Between
-neighbouring taps of like shape the error cancels in the step, and the
-cascade's taps differ in shape most near the apex.
+about 0.1% low (969.3 Hz against 970.2 Hz on the six-pole case, run T).
+Between neighbouring taps of like shape the error cancels in the step, and
+the cascade's taps differ in shape most near the apex.
 
-The ac bench was also run, unchanged, on the ideal cascade that
-``bin/wranel ideal --spice`` writes at the baseline sizing, and its figures
-were compared with wranel's own (tests/ideal.test). The largest difference
-of the 19 figures was 4.6e-6 of fpk11, against a bound of 2%. The main
-figures are listed below.
+In run T the ac bench was also run, unchanged, on the ideal cascade that
+``bin/wranel ideal --spice`` wrote at the baseline sizing of commit 364af90,
+and its figures were compared with wranel's own (tests/ideal.test). The
+largest difference of the 19 figures was 4.6e-6 of fpk11, against a bound
+of 2%. The main figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -345,10 +385,13 @@ figures are listed below.
 5 Supply current by hand
 ========================
 
-Every stage carries four ota tails at its Ib (g1, g2 and the two tracking
-followers) and its cres, whose sink copies the tail and whose pfet mirror
-adds two fifteenths of it for each bias device, 5.27 Ib in all. The Ib of
-the 16 stages add up to 220.9 nA, and the apex resistor with its followers
-adds 3.27 times stage 16's 3.14 nA, so VDD carries 1.174 uA. The supply
-bench reads 1.208 uA from VDD at tt, 3% more, and 0.093 uA of references,
-1.301 uA in all.
+On the first sizing of section 3.1, with the fluid resistor as first
+built, every stage carried four ota tails at its Ib (g1, g2 and the two
+tracking followers) and its cres, whose sink copied
+the tail and whose pfet mirror added two fifteenths of it for each bias
+device, 5.27 Ib in all. The Ib of the 16 stages added up to 220.9 nA, and
+the apex resistor with its followers added 3.27 times stage 16's 3.14 nA,
+so VDD carried 1.174 uA. The supply bench read 1.208 uA from VDD at tt in
+run T, 3% more, and 0.093 uA of references, 1.301 uA in all. The count has
+not been repeated for the repaired fluid resistor or the characterised
+sizing.
